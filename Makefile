@@ -5,11 +5,23 @@ VVP     := build/rtl/sar_control.vvp
 IVLNG   := $(shell dirname $$(readlink -f $$(command -v ngspice)))/../lib/ngspice/ivlng.vpi
 CORNER  ?= tt
 
-.PHONY: all rtl system plot test tests signoff blocks clean
+.PHONY: all rtl system plot test tests signoff blocks layout clean
 
 all: plot
 
 rtl: $(VVP)
+
+# drawn core: each Magic script writes its cell's GDS into build/layout
+LAYOUT_CELLS := error_amp dynamic_bias trim_dac
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 \
+	    || { tail -20 $*.log; exit 1; }
+	test -s $@
 
 # The VPI module comes with ngspice; Icarus loads it through -m at run time of the vvp file.
 $(VVP): rtl/sar_control.sv

@@ -58,19 +58,19 @@ XSNK cal_out calb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 p
 * cal_out load, 0.55 pF: follower bandwidth near 2 MHz, evaluate gain above 10 at the slow corner
 XCCAL cal_out vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 
-* adaptive bias from the 1:1000 sense device: tail and both folding sources get twice it.
+* adaptive bias from the 1:120 sense device: the tail and each folding source get half of it,
+* four times the pass current over 1000.
 * The folding sources are large (W*L = 64 um2): their mismatch is never trimmed, because the
 * pass device is off during calibration, and at high load they carry tens of uA.
-XMSD sense sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* dead zone: the first 8 uA of sense current is sunk here, so that at the 1 mA trim point the
-* amplifier runs as it did while calibrating, at any VIN (at 5.5 V and 1 mA the sense device
-* already passes 4 to 5 uA, because its drain sits 3 V further from VOUT than the pass device's)
-XMSZ sense ib_amp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMSD sense sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* dead zone: the first 12 uA of sense current (1.4 mA of load) is sunk here, so that at the
+* 1 mA trim point the amplifier runs as it did while calibrating
+XMSZ sense ib_amp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMST tail sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSF sp sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSP sp sp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMSFA fold_a sp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSFB fold_b sp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMSP sp sp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMSFA fold_a sp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMSFB fold_b sp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * trim DAC reference: 0.1 uA from ib_dac plus a tenth of the tail's adaptive part, so that a trim
 * step stays the same voltage at the input when the load raises the tail current (gm follows the
@@ -81,12 +81,4 @@ XMDR2 dpr sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=1 ad=0.232 as=0.232
 XMDP dpr dpr vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDO dac_ref dpr vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire load estimates
-Cw1 fold_a vss 10f
-Cw2 fold_b vss 10f
-Cw3 xa vss 10f
-Cw4 xb vss 10f
-Cw5 yb vss 10f
-Cw6 tail vss 10f
-Cw7 cal_out vss 20f
 .ends error_amp

@@ -19,3 +19,6 @@ rclk 0 comp_clk 1k
 
 * output capacitance of the supplied logic
 cload vout 0 100p
+
+* A current-sink load also admits a solution with the pass device off and VOUT far below ground
+.nodeset v(vout)=1.8

@@ -1,0 +1,330 @@
+# Newslew trim DAC: one common-centroid array of sink units, switches and inverters below it
+
+# unit array, top row first: bit number, R reference diode, D dummy. Every group has its
+# centroid on the centre cell, which bit 0 takes.
+set grid {
+    {4 4 4 3 4 R D}
+    {3 4 R 4 R 4 4}
+    {R 3 R 2 D 3 R}
+    {2 D 1 0 1 R 2}
+    {R 3 R 2 D 3 R}
+    {4 4 R 4 R 4 3}
+    {D R 4 3 4 4 4}
+}
+set unit_w 6
+set unit_l 8
+set pitch_x 9.4
+set pitch_y 7.3
+
+# Substrate taps run between these rows and the next as well, because no diffusion may sit
+# more than 15 um from a tap (latch-up rule LU.2). Each such gap is wider by tap_gap.
+set tapped_rows {1 4}
+set tap_gap 1.0
+
+# switch slices, one per bit: name, type, w, drain, gate, source
+proc slice {bit} {
+    return [list \
+        XA$bit  n 1   fold_a     trim$bit   sink$bit \
+        XB$bit  n 1   fold_b     trim${bit}b sink$bit \
+        XIN$bit n 0.5 trim${bit}b trim$bit   vss \
+        XIP$bit p 1   trim${bit}b trim$bit   vddl]
+}
+set switch_l 0.5
+set switch_pitch 3.4
+
+# metal2 tracks over each array row, bottom up, then the vertical metal3 buses, left to right
+set row_nets {vss sink0 sink1 sink2 sink3 sink4 ib_dac}
+set row_track_pitch 0.85
+set bus_nets {ib_dac sink4 sink3 sink2 sink1 sink0 vss}
+set channel_nets {fold_a fold_b sink0 sink1 sink2 sink3 sink4 trim0 trim1 trim2 trim3 trim4
+                  trim0b trim1b trim2b trim3b trim4b}
+set channel_pitch 0.8
+
+# geometry helpers, in um
+proc um {x} { return "[format %.3f [expr {round($x * 200.0) / 200.0}]]um" }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc stack {x y from to} {
+    for {set m $from} {$m <= $to} {incr m} {
+        square metal$m $x $y 0.5
+        if {$m < $to} { square via$m $x $y 0.32 }
+    }
+}
+
+# substrate or well tap strip with its metal1
+proc tap {kind x0 x1 y} {
+    if {$kind eq "p"} { set diff mvpsd; set cont mvpsc } else { set diff mvnsd; set cont mvnsc }
+    rect $diff $x0 [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
+    rect $cont [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    rect locali [expr {$x0 + 0.1}] [expr {$y - 0.2}] [expr {$x1 - 0.1}] [expr {$y + 0.2}]
+    rect viali [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x0 + 0.1}] [expr {$y - 0.3}] [expr {$x1 - 0.1}] [expr {$y + 0.3}]
+}
+
+# One device from the kit's generator, centred on its bounding box at x y. The gate contact
+# is on top (up 1) or below (up 0). Returns the diffusion's bottom and top.
+set count 0
+proc device {type w l x y up} {
+    global count
+    incr count
+    set topc $up
+    set botc [expr {1 - $up}]
+    if {$type eq "n"} {
+        set half_x [expr {$l / 2.0 + 0.29}]
+        set half_y [expr {$w / 2.0 + 0.285}]
+        set shift 0.155
+        box values [um [expr {$x - $half_x}]] [um [expr {$y - $half_y}]] \
+            [um [expr {$x - $half_x}]] [um [expr {$y - $half_y}]]
+        magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 M$count w $w l $l nf 1 guard 0 \
+            topc $topc botc $botc full_metal 1 viasrc 100 viadrn 100 viagate 100
+    } else {
+        # the generator adds its own n-well, so the box is wider and taller here
+        set shift 0.18
+        box values [um [expr {$x - $l / 2.0 - 0.47}]] [um [expr {$y - $w / 2.0 - 0.49}]] \
+            [um [expr {$x - $l / 2.0 - 0.47}]] [um [expr {$y - $w / 2.0 - 0.49}]]
+        magic::gencell sky130::sky130_fd_pr__pfet_g5v0d10v5 M$count w $w l $l nf 1 guard 0 \
+            topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100
+    }
+    set centre [expr {$up ? $y - $shift : $y + $shift}]
+    return [list [expr {$centre - $w / 2.0}] [expr {$centre + $w / 2.0}]]
+}
+
+# x of the source (left) and drain (right) contact strips
+proc strip {x l side} { return [expr {$x + $side * ($l / 2.0 + 0.145)}] }
+
+# start from an empty cell: a .mag left from an earlier run would be read back in
+drc off
+file delete -force trim_dac.mag
+load trim_dac
+box values 0 0 0 0
+
+# array plan
+set rows [llength $grid]
+set columns [llength [lindex $grid 0]]
+set x0 7.5
+set y0 0.0
+set side_dummy_x [expr {$unit_l / 2.0 + 0.29 + 0.82 + 0.79}]
+set end_dummy_y [expr {$unit_w / 2.0 + 0.285 + 0.73 + 0.785}]
+set array_left [expr {$x0 - $side_dummy_x - 0.79}]
+set array_right [expr {$x0 + ($columns - 1) * $pitch_x + $side_dummy_x + 0.79}]
+set bus_left [expr {$array_right + 1.5}]
+foreach net $bus_nets {
+    set bus($net) [expr {$bus_left + [lsearch $bus_nets $net] * 1.0}]
+}
+set row_track_bottom [expr {-$unit_w / 2.0 - 0.155 + 0.305}]
+set gate_line [expr {$unit_w / 2.0 + 0.12}]
+
+# row centres
+set y $y0
+for {set r 0} {$r < $rows} {incr r} {
+    lappend row_y $y
+    set y [expr {$y + $pitch_y + ($r in $tapped_rows ? $tap_gap : 0)}]
+}
+set last_y [lindex $row_y end]
+
+# rows of units, each between two short dummies
+for {set r 0} {$r < $rows} {incr r} {
+    set y [lindex $row_y $r]
+    set line [lindex $grid [expr {$rows - 1 - $r}]]
+    foreach net $row_nets {
+        set track($net) [expr {$y + $row_track_bottom + [lsearch $row_nets $net] * $row_track_pitch}]
+    }
+    set gate_y [expr {$y + $gate_line}]
+    set first_active ""
+
+    for {set c 0} {$c < $columns} {incr c} {
+        set x [expr {$x0 + $c * $pitch_x}]
+        set kind [lindex $line $c]
+        device n $unit_w $unit_l $x $y 1
+        set source [strip $x $unit_l -1]
+        set drain [strip $x $unit_l 1]
+        stack $source $track(vss) 1 2
+        if {$kind eq "D"} {
+            stack $drain $track(vss) 1 2
+            rect metal1 [expr {$source - 0.115}] [expr {$gate_y - 0.5}] [expr {$source + 0.245}] [expr {$gate_y + 0.115}]
+            continue
+        }
+        if {$kind eq "R"} { set net ib_dac } else { set net sink$kind }
+        stack $drain $track($net) 1 2
+        stack $x $gate_y 1 2
+        if {$first_active eq ""} { set first_active $x }
+    }
+
+    # short dummies at the row ends, every terminal on vss
+    foreach x [list [expr {$x0 - $side_dummy_x}] [expr {$x0 + ($columns - 1) * $pitch_x + $side_dummy_x}]] {
+        device n $unit_w 1 $x $y 1
+        stack [strip $x 1 -1] $track(vss) 1 2
+        stack [strip $x 1 1] $track(vss) 1 2
+        rect metal1 [expr {[strip $x 1 -1] - 0.115}] [expr {$gate_y - 0.5}] [expr {$x - 0.3}] [expr {$gate_y + 0.115}]
+    }
+
+    # row tracks and the gate line, out to the buses
+    set left [expr {$x0 - $side_dummy_x - 0.9}]
+    foreach net $row_nets {
+        rect metal2 $left [expr {$track($net) - 0.25}] [expr {$bus($net) + 0.25}] [expr {$track($net) + 0.25}]
+        stack $bus($net) $track($net) 2 3
+    }
+    rect metal2 [expr {$first_active - 0.25}] [expr {$gate_y - 0.25}] [expr {$bus(ib_dac) + 0.25}] [expr {$gate_y + 0.25}]
+    stack $bus(ib_dac) $gate_y 2 3
+
+    # tap in the wider gap, metal1 only past the gate contacts
+    if {$r in $tapped_rows} {
+        set tap_at [expr {$y + $unit_w / 2.0 + 0.285 + 0.55}]
+        tap p $array_left [expr {$bus(vss) + 0.5}] $tap_at
+        stack $bus(vss) $tap_at 1 3
+    }
+}
+
+# narrow dummies above and below the array, tied to a substrate tap each
+set top_y [expr {$last_y + $end_dummy_y}]
+set bottom_y [expr {$y0 - $end_dummy_y}]
+foreach {y up} [list $top_y 1 $bottom_y 0] {
+    set sign [expr {$up ? 1 : -1}]
+    for {set c 0} {$c < $columns} {incr c} {
+        set x [expr {$x0 + $c * $pitch_x}]
+        device n 1 $unit_l $x $y $up
+        foreach side {-1 1} {
+            set s [strip $x $unit_l $side]
+            rect metal1 [expr {$s - 0.115}] [expr {$y + $sign * 0.2}] [expr {$s + 0.115}] [expr {$y + $sign * 0.735}]
+        }
+    }
+    set tap_at [expr {$y + $sign * 1.6}]
+    set tap_y($up) $tap_at
+    tap p $array_left [expr {$bus(vss) + 0.5}] $tap_at
+    rect metal1 [expr {$x0 - 4.6}] [expr {$y + $sign * 0.505}] [expr {$x0 + ($columns - 1) * $pitch_x + 4.6}] $tap_at
+    stack $bus(vss) $tap_at 1 3
+}
+
+# switch and inverter rows: NMOS under the bottom tap, the channel, PMOS above the vddl tap
+set nmos_y [expr {$tap_y(0) - 0.3 - 0.8 - 0.655}]
+set channel_top [expr {$nmos_y - 2.0}]
+foreach net $channel_nets {
+    set channel($net) [expr {$channel_top - [lsearch $channel_nets $net] * $channel_pitch}]
+}
+set channel_bottom [expr {$channel_top - ([llength $channel_nets] - 1) * $channel_pitch}]
+set pmos_y [expr {$channel_bottom - 2.0}]
+set vddl_y [expr {$pmos_y - 0.68 - 0.8 - 0.3}]
+
+set pins [dict create]
+proc pin {net x y} {
+    global pins
+    dict lappend pins $net [list $x $y]
+}
+
+set x [expr {$x0 - 3.0}]
+set switch_right $x
+for {set bit 0} {$bit < 5} {incr bit} {
+    foreach {name type w drain gate source} [slice $bit] {
+        if {$type eq "n"} {
+            lassign [device n $w $switch_l $x $nmos_y 0] bottom top
+            set gate_pad [expr {$bottom - 0.39 - 0.35}]
+        } else {
+            set x [expr {$x - $switch_pitch}]
+            lassign [device p $w $switch_l $x $pmos_y 1] bottom top
+            set gate_pad [expr {$top + 0.39 + 0.35}]
+        }
+        set middle [expr {($bottom + $top) / 2.0}]
+        set xs [strip $x $switch_l -1]
+        set xd [strip $x $switch_l 1]
+
+        # gate
+        rect metal1 [expr {$x - 0.25}] $gate_pad [expr {$x + 0.25}] \
+            [expr {$type eq "n" ? $bottom - 0.2 : $top + 0.25}]
+        stack $x $gate_pad 1 2
+        pin $gate $x $gate_pad
+
+        # source to its rail, or out to a pin
+        if {$source eq "vss"} {
+            rect metal1 [expr {$xs - 0.115}] $top [expr {$xs + 0.115}] [expr {$tap_y(0) - 0.3}]
+        } elseif {$source eq "vddl"} {
+            rect metal1 [expr {$xs - 0.115}] $bottom [expr {$xs + 0.115}] [expr {$vddl_y + 0.3}]
+        } else {
+            rect metal1 [expr {$xs - 0.95}] [expr {$middle - 0.25}] [expr {$xs + 0.115}] [expr {$middle + 0.25}]
+            stack [expr {$xs - 0.7}] $middle 1 2
+            pin $source [expr {$xs - 0.7}] $middle
+        }
+
+        # drain
+        rect metal1 [expr {$xd - 0.115}] [expr {$middle - 0.25}] [expr {$xd + 0.95}] [expr {$middle + 0.25}]
+        stack [expr {$xd + 0.7}] $middle 1 2
+        pin $drain [expr {$xd + 0.7}] $middle
+
+        set switch_right [expr {max($switch_right, $x + 1.5)}]
+        set x [expr {$x + $switch_pitch}]
+    }
+}
+
+# vddl tap and the n-well over the PMOS row
+set pmos_left [expr {$x0 - 3.0 - 1.5}]
+tap n [expr {$pmos_left + 0.5}] $switch_right $vddl_y
+rect nwell [expr {$pmos_left - 0.5}] [expr {$vddl_y - 1.0}] [expr {$switch_right + 1.0}] [expr {$pmos_y + 1.2}]
+
+# channel: each pin dropped to its metal4 track, sink tracks out to their buses
+foreach net $channel_nets {
+    set y $channel($net)
+    set xs {}
+    foreach p [dict get $pins $net] {
+        lassign $p px py
+        lappend xs $px
+        rect metal2 [expr {$px - 0.15}] [expr {min($py, $y)}] [expr {$px + 0.15}] [expr {max($py, $y)}]
+        stack $px $y 2 4
+    }
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+    if {[info exists bus($net)]} {
+        set right [expr {$bus($net) + 0.25}]
+        stack $bus($net) $y 3 4
+    }
+    set channel_left($net) $left
+    rect metal4 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+}
+
+# buses: from the top tap down to the lowest point that each net needs
+foreach net $bus_nets {
+    if {[info exists channel($net)]} {
+        set low $channel($net)
+    } elseif {$net eq "vss"} {
+        set low $tap_y(0)
+    } else {
+        set low [expr {$y0 + $row_track_bottom}]
+    }
+    set high [expr {$net eq "vss" ? $tap_y(1) : $last_y + $gate_line}]
+    rect metal3 [expr {$bus($net) - 0.25}] [expr {$low - 0.25}] [expr {$bus($net) + 0.25}] [expr {$high + 0.25}]
+}
+
+# ports, in the order of the subcircuit
+set index 0
+foreach net {fold_a fold_b trim4 trim3 trim2 trim1 trim0 ib_dac vddl vss} {
+    incr index
+    if {$net eq "vddl"} {
+        box values [um [expr {$pmos_left + 1.0}]] [um [expr {$vddl_y - 0.2}]] \
+            [um [expr {$pmos_left + 1.4}]] [um [expr {$vddl_y + 0.2}]]
+        set layer metal1
+    } elseif {$net in {ib_dac vss}} {
+        set y [expr {$net eq "vss" ? $tap_y(1) : $last_y + $gate_line}]
+        box values [um [expr {$bus($net) - 0.2}]] [um [expr {$y - 0.2}]] \
+            [um [expr {$bus($net) + 0.2}]] [um [expr {$y + 0.2}]]
+        set layer metal3
+    } else {
+        set y $channel($net)
+        set x $channel_left($net)
+        box values [um [expr {$x + 0.05}]] [um [expr {$y - 0.15}]] \
+            [um [expr {$x + 0.45}]] [um [expr {$y + 0.15}]]
+        set layer metal4
+    }
+    label $net c $layer
+    port make $index
+}
+
+gds write trim_dac.gds
+quit -noprompt

@@ -5,7 +5,7 @@ VVP     := build/rtl/sar_control.vvp
 IVLNG   := $(shell dirname $$(readlink -f $$(command -v ngspice)))/../lib/ngspice/ivlng.vpi
 CORNER  ?= tt
 
-.PHONY: all rtl system plot test tests signoff blocks layout clean
+.PHONY: all rtl system have-gnuplot plot test tests signoff blocks layout clean
 
 all: plot
 
@@ -28,21 +28,31 @@ $(VVP): rtl/sar_control.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-system: rtl
+system: rtl layout
 	$(SIGNOFF) sim $(CONFIG) system --corner $(CORNER) --out build/main
 
 # the picture of the run goes to build/; doc/plots holds the committed copy
-plot: system
+# checked first, so that a missing gnuplot stops make before the minutes of the whole-circuit run
+have-gnuplot:
+	@command -v gnuplot >/dev/null || { echo "make: gnuplot is needed for the picture (apt-get install gnuplot-nox)" >&2; exit 1; }
+
+plot: have-gnuplot system
 	tclsh doc/plots/plot_system.tcl build/main/spec/system/$(CORNER)/system.dat \
 	    build/system_$(CORNER).png "Newslew start-up at $(CORNER), schematic, signoff sim system"
 
 tests:
 	tests/run
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+# every configuration in signoff/, the whole circuit last; each one's verdict is kept
+CONFIGS := $(filter-out $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
 
-test: rtl tests signoff
+signoff: rtl layout
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+test: rtl layout tests signoff
 
 blocks: rtl
 	benches/blocks/run_all.sh

@@ -14,8 +14,16 @@ set num_threads=1
 tran 20n 222u
 meas tran vreg find v(vout) at=22u
 let vlow = 0.98*vreg
-meas tran vin_drop find v(vin) when v(vout)=vlow fall=1
+meas tran vin_drop find v(vin) when v(vout)=vlow fall=1 td=22u
 let dropout_mv = (vin_drop - vlow)*1000
-print dropout_mv
+
+* a level far from 1.8 V is no regulation (a gate stuck at 0 V gives a small false dropout)
+let regulation_error_mv = 1000*abs(vreg - 1.8)
+print regulation_error_mv
+if regulation_error_mv < 30
+  print dropout_mv
+else
+  echo "dropout: VOUT at $&vreg V before the sweep is not regulated, no dropout printed"
+end
 .endc
 .end

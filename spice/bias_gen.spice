@@ -77,7 +77,7 @@ XPTC ib_dac pcas dac_mid dac_mid sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as
 * ncas. Once the core runs, XS1 lifts start to VIN and only leakage flows here.
 XS1 start pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 XS2 start vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ off; its leakage keeps start from floating up to VIN in DC
-XCS start vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds start low while VIN rises
+XCS vss start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gate capacitor, 0.15 pF once inverted; a MIM would see 5.5 V, past its 5 V rating
 XK1 ngate start vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ kick, strong against the NMOS diode
 XK2 ncas start vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick, opens the NMOS cascode
 

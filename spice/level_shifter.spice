@@ -11,9 +11,10 @@ XM4 reset_node in_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.
 XM5 set_node reset_node vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak against the nfet
 XM6 reset_node set_node vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak against the nfet
 
-* With vddl at 0 both pull-downs are off, and these capacitors decide the state as vin rises
-XC1 set_node vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF, several times the junction loads
-XC2 reset_node vin sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF, several times the junction loads
+* With vddl at 0 both pull-downs are off, and these capacitors decide the state as vin rises.
+* Gate capacitors: a MIM across set_node or reset_node would see VIN, past its 5 V rating.
+XC1 vss set_node vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 30 fF or more near 0 V, several times the junction loads
+XC2 vin reset_node vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; the same towards vin
 
 * outputs on vin
 XM7 out set_node vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch gates downstream

@@ -1,4 +1,4 @@
-* PMOS pass device, 1:1000 current sense and Miller capacitor
+* PMOS pass device, 1:120 current sense and Miller capacitor
 .subckt pass_device gate vin vout sense vss
 
 * pass device: 12 x 200/0.5 um in 20 um fingers, about 2400 um in all
@@ -28,7 +28,7 @@ XSR vg vg vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 XSC sense vg sd sd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=17.4 as=23.2 pd=121.7 ps=162.3 $ 40x XSR, equal Vsg at 80 uA of sense (10 mA)
 XRB vg vss vss sky130_fd_pr__res_high_po w=1 l=320 $ about 105 kohm, 6 uA with VOUT at 1.8 V
 
-* Miller capacitor, 3 pF: unity-gain frequency near 0.4 MHz at no load
+* Miller capacitor, 2.2 pF: unity-gain frequency near 0.3 MHz at no load
 XCC gate vout sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
 * wire load estimate: gate bus across the array

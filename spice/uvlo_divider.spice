@@ -18,6 +18,9 @@ XR11 b5 foot vss sky130_fd_pr__res_high_po w=2 l=184 $ unit
 
 XM1 foot enable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ below 1 kohm at 1.62 V of gate, 0.3% of the string
 
-* 2 pF holds the tap against the StrongARM's kickback (about 30 fC a strobe), 160 ns to recover
-XC1 tap vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* 2 pF holds the tap against the StrongARM's kickback (about 30 fC a strobe), 160 ns to recover.
+* Gate capacitors, inverted at the 1.2 V trip: with the foot switch off the tap sits at VIN, which
+* is past a MIM's 5 V rating at 5.5 V.
+XC1 vss tap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XC2 vss tap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends

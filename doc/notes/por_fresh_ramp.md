@@ -13,3 +13,6 @@ An NMOS with gate and drain at vss clamps the sense node near -0.6 V, and 50 fF 
 hold `trigger` low and `trigger_b` high until the Schmitt trigger works. `rst_n` stays below
 0.41 V on both ramps at every corner. With 0.2 pF the release at slow took 17 us, so the
 Schmitt PMOS were widened too.
+
+## Superseded
+The high-pass detector was replaced by a level detector, see por_early_release.md.

@@ -12,8 +12,8 @@ xsw fb_in vref cal_out inp inn cal calb az azb vin vss input_switch
 xlscal cal_l cal calb vddl vin vss level_shifter
 xlsaz az_l az azb vddl vin vss level_shifter
 xcmp cal_out vref comp_clk comp vddl vss comparator
-xuvlo vin tap uvlo_en vss uvlo_divider
-xcmpu tap vref comp_clk vin_ok vddl vss comparator
+xuvlo vin tap uvlo_en vref uvlo_ref vss uvlo_divider
+xcmpu tap uvlo_ref comp_clk vin_ok vddl vss comparator
 .ends newslew_analog
 
 * whole circuit with power-on reset and the calibration logic

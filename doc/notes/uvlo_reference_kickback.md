@@ -10,8 +10,11 @@ Both StrongARM comparators kick back into VREF at every rising clock edge. Behin
 1 kohm source VREF dips by up to 40 mV at the moment of decision, while the tap, held by 2 pF,
 moves much less, so the decision is taken against a lowered reference.
 
-## Status
-Not fixed in this cut. The usual cure is to give both comparator inputs the same source
-impedance (an RC from VREF to each comparator's reference input, matched to the tap and to
-cal_out) or an input stage that isolates the latch. The case stays in signoff/pending. The
-search at 2.1 V still regulated within 2.9 mV at tt.
+## Fix
+The UVLO comparator's reference input now comes from VREF through 82 kohm with the same gate
+capacitors as the tap, so it sees the tap's own source impedance. Its kickback then moves both
+inputs alike, and the trim comparator's kickback on VREF is filtered before it reaches this
+comparator. `benches/uvlo.sp` (VIN at 2 mV/us, both comparators strobed at 1 MHz, schematic)
+trips at 2.199 V (tt), 2.199 V (slow) and 2.197 V (fast); with the reference input on VREF
+directly the same bench tripped at 2.085 V at tt. The rows uvlo_trip_low and uvlo_trip_high hold
+the trip between 2.15 and 2.3 V.

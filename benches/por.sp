@@ -31,35 +31,38 @@ set num_threads=1
 * One transient a ramp rate, each with a step limit near 1/1000 of its ramp, because
 * the release level is read by interpolating vddl at the edge of rst_n. Results move
 * from plot to plot as variables.
-tran 1n 52u 0 1n
+tran 1n 70u 0 1n
 let threshold = v(half)[0]
 meas tran short_rise1 when v(rst_short)=$&threshold rise=1
 meas tran short_fall when v(rst_short)=$&threshold fall=1
 meas tran short_rise2 when v(rst_short)=$&threshold rise=2
-meas tran short_v1 find v(vddl_short) when v(rst_short)=$&threshold rise=1
-meas tran short_v2 find v(vddl_short) when v(rst_short)=$&threshold rise=2
+meas tran short_v1 find v(vddl_short) when v(xshort.detect)=$&threshold rise=1
+meas tran short_trip when v(xshort.detect)=$&threshold rise=1
+meas tran short_v2 find v(vddl_short) when v(xshort.detect)=$&threshold rise=2
 set short_rise1 = $&short_rise1 short_fall = $&short_fall short_rise2 = $&short_rise2
-set short_v1 = $&short_v1 short_v2 = $&short_v2
+set short_v1 = $&short_v1 short_v2 = $&short_v2 short_trip = $&short_trip
 
-tran 10n 100u 0 10n
+tran 10n 120u 0 10n
 let threshold = v(half)[0]
 meas tran medium_rise1 when v(rst_medium)=$&threshold rise=1
 meas tran medium_fall when v(rst_medium)=$&threshold fall=1
 meas tran medium_rise2 when v(rst_medium)=$&threshold rise=2
-meas tran medium_v1 find v(vddl_medium) when v(rst_medium)=$&threshold rise=1
-meas tran medium_v2 find v(vddl_medium) when v(rst_medium)=$&threshold rise=2
-meas tran idle_current avg i(Vmedium) from=20u to=35u
+meas tran medium_v1 find v(vddl_medium) when v(xmedium.detect)=$&threshold rise=1
+meas tran medium_trip when v(xmedium.detect)=$&threshold rise=1
+meas tran medium_v2 find v(vddl_medium) when v(xmedium.detect)=$&threshold rise=2
+meas tran idle_current avg i(Vmedium) from=30u to=35u
 set medium_rise1 = $&medium_rise1 medium_fall = $&medium_fall medium_rise2 = $&medium_rise2
-set medium_v1 = $&medium_v1 medium_v2 = $&medium_v2 idle_current = $&idle_current
+set medium_v1 = $&medium_v1 medium_v2 = $&medium_v2 medium_trip = $&medium_trip idle_current = $&idle_current
 
 tran 1u 3.1m 0 1u
 let threshold = v(half)[0]
 meas tran long_rise1 when v(rst_long)=$&threshold rise=1
 meas tran long_fall when v(rst_long)=$&threshold fall=1
 meas tran long_rise2 when v(rst_long)=$&threshold rise=2
-meas tran long_v1 find v(vddl_long) when v(rst_long)=$&threshold rise=1
-meas tran long_v2 find v(vddl_long) when v(rst_long)=$&threshold rise=2
-meas tran long_assert find v(vddl_long) when v(rst_long)=$&threshold fall=1
+meas tran long_v1 find v(vddl_long) when v(xlong.detect)=$&threshold rise=1
+meas tran long_trip when v(xlong.detect)=$&threshold rise=1
+meas tran long_v2 find v(vddl_long) when v(xlong.detect)=$&threshold rise=2
+meas tran long_assert find v(vddl_long) when v(xlong.detect)=$&threshold fall=1
 
 * reset must assert on the fall and release only on the second ramp
 let short_start2 = 5u + 2*1u + 20u + 20u
@@ -81,10 +84,18 @@ let release_low_v = minimum(levels)
 let release_high_v = maximum(levels)
 let hysteresis_mv = 1e3 * (long_v1 - long_assert)
 let idle_ua = -1e6 * $idle_current
+
+* delay from the level trip to the release of rst_n, shortest of the three ramps
+let delays = vector(3)
+let delays[0] = $short_rise1 - $short_trip
+let delays[1] = $medium_rise1 - $medium_trip
+let delays[2] = long_rise1 - long_trip
+let release_delay_us = 1e6 * minimum(delays)
 echo "release_low_v = $&release_low_v"
 echo "release_high_v = $&release_high_v"
 echo "rearm_ok = $&rearm_ok"
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "idle_ua = $&idle_ua"
+echo "release_delay_us = $&release_delay_us"
 .endc
 .end

@@ -53,3 +53,12 @@ The lowest level always comes from the 1 ms ramp and the highest from the 1 us r
 difference is the delay of the detector, covered in `por_slow_corner_delay.md`. The clamp
 and the holding capacitors described in `por_fresh_ramp.md` belonged to the high-pass and are
 gone.
+
+## Release delay
+The first level detector released rst_n about 0.1 us after the trip. In the whole-circuit bench
+at the slow and fast corners VDDL rises in 0.5 us and the clock starts at 0.5 us, so reset was
+over before the first clock edge. The sequencer's flip-flops, reset only by an edge of rst_n or
+of the synchronised reset, never left their unknown state in Icarus, the outputs came out low,
+`cal` fell at once and `ready` never rose. A starved stack of four long devices onto 0.65 pF now
+delays the release by 2.5 us (fast), 3.4 us (tt) and 6.1 us (slow) after the trip, measured by
+`benches/por.sp` as `release_delay_us`, and the row por_release_delay holds it above 1.5 us.

@@ -1,33 +1,36 @@
 Newslew bias generator start-up on a 10 us and a 1 ms VIN ramp
-* Two copies of bias_gen, each with its own 1 ohm source and the consumers' diode loads.
+* Two copies of bias_gen, each with its own 1 ohm source and its real consumers: the error
+* amplifier (ib_amp, ib_dac), the dynamic biaser (ib_dyn) and, behind the amplifier's dac_ref,
+* the trim DAC. The amplifier sits in calibration with both inputs on 1.2 V, as at start-up.
 * Settling runs from the source's own 2.3 V instant (2.3/vdd of the ramp) to the last point at
 * which the ib_amp current lies outside a +-5% band around its DC value at the final VIN. The DC
 * value is the 10 us copy's current at the end of the run, 1 ms after its ramp ended, and both
 * copies must end inside the band. A current already settled at the 2.3 V instant counts as 0 us.
+
+* logic rail for the DAC's switches, code 10000
+Vddl vddl 0 {vlogic}
 
 * 10 us ramp
 Vfast srcf 0 pwl(0 0 10u {vdd})
 Rfast srcf vinf 1
 Xfast vinf 0 ampf dynf dacf bias_gen
 Vampf ampf ampf_d 0
-XDAF ampf_d ampf_d 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDDF dynf dynf 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDCF dacf dacf 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwaf ampf 0 20f
-Cwdf dynf 0 20f
-Cwcf dacf 0 20f
+Xampf reff reff gatef cal_outf fold_af fold_bf tailf sensef vinf 0 ampf_d dacf dac_reff vinf 0 error_amp
+Xdynf reff reff tailf fold_af fold_bf dynf vinf 0 dynamic_bias
+Xdacf fold_af fold_bf vddl 0 0 0 0 dac_reff vddl 0 trim_dac
+Vreff reff_src 0 1.2
+Rreff reff_src reff 1k
 
 * 1 ms ramp
 Vslow srcs 0 pwl(0 0 1m {vdd})
 Rslow srcs vins 1
 Xslow vins 0 amps dyns dacs bias_gen
 Vamps amps amps_d 0
-XDAS amps_d amps_d 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDDS dyns dyns 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDCS dacs dacs 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwas amps 0 20f
-Cwds dyns 0 20f
-Cwcs dacs 0 20f
+Xamps refs refs gates cal_outs fold_as fold_bs tails senses vins 0 amps_d dacs dac_refs vins 0 error_amp
+Xdyns refs refs tails fold_as fold_bs dyns vins 0 dynamic_bias
+Xdacs fold_as fold_bs vddl 0 0 0 0 dac_refs vddl 0 trim_dac
+Vrefs refs_src 0 1.2
+Rrefs refs_src refs 1k
 
 .control
 set num_threads=1

@@ -41,10 +41,39 @@ ac dec 40 1k 1g
 let loopgain = -v(cal_amp)/v(cal_sw)
 let mag = db(loopgain)
 let phase = 180/pi*cph(loopgain)
-meas ac follower_ugf_hz when mag=0 fall=1
-meas ac follower_phase find phase at=follower_ugf_hz
-let follower_pm_deg = 180 + follower_phase
-print follower_pm_deg
+let freq = real(frequency)
+
+* worst margin over every 0 dB crossing, either way, wrapped to +-180 degrees
+let n = length(mag)
+let i = 1
+let crossings = 0
+let follower_pm_deg = 1e9
+while i < n
+  let below = mag[i-1]
+  let above = mag[i]
+  if ((below >= 0) & (above < 0)) | ((below < 0) & (above >= 0))
+    let t = below/(below - above)
+    let margin = 180 + phase[i-1] + t*(phase[i] - phase[i-1])
+    let margin = margin - 360*floor((margin + 180)/360)
+    if margin < follower_pm_deg
+      let follower_pm_deg = margin
+      let follower_ugf_hz = exp(ln(freq[i-1]) + t*(ln(freq[i]) - ln(freq[i-1])))
+    end
+    let crossings = crossings + 1
+  end
+  let i = i + 1
+end
+
+* a follower is negative feedback with gain at low frequency: otherwise no margin is printed
+let dc_gain = mag[0]
+let dc_phase = phase[0]
+if (crossings > 0) & (dc_gain > 20) & (abs(dc_phase) < 90)
+  print follower_pm_deg
+  print follower_ugf_hz
+  print crossings
+else
+  echo "follower: no valid 0 dB crossing ($&crossings crossings, $&dc_gain dB and $&dc_phase deg at 1 kHz), no margin printed"
+end
 
 tran 1n 3.5u
 meas tran follower_end find v(cal_out) at=2.5u

@@ -16,7 +16,7 @@ meas tran dip min v(vout) from=5u to=12u
 meas tran level_high avg v(vout) from=11u to=12u
 meas tran peak max v(vout) from=12u to=20u
 meas tran level_end avg v(vout) from=19u to=20u
-* summing nodes during both edges: a branch that starves shows as a node below 0.5 V
+* lowest voltage of both summing nodes through the edges, printed for the datasheet (no row)
 meas tran xa_min_v min v(xdut.xamp.xa) from=5u to=20u
 meas tran xb_min_v min v(xdut.xamp.xb) from=5u to=20u
 let undershoot_mv = (level_low - dip)*1000

@@ -38,11 +38,19 @@ let error = abs(v(vout) - vout_final) - 0.02*vout_final
 meas tran last_out when error=0 fall=last
 let settle_2pct_us = 1e6*(last_out - 2u)
 
+* and VOUT must still be inside the band when the run ends
+let end_error = error[length(error) - 1]
+
 * how far the loop lags while the follower lets go: fb below VREF once it has come down to it
 meas tran fb_down when v(fb)=1.2 fall=1 td=2u
 meas tran fb_low min v(fb) from=fb_down to=30u
 let fb_lag_mv = 1000*(1.2 - fb_low)
-print vout_start vout_final overshoot_mv settle_2pct_us fb_lag_mv
+print vout_start vout_final overshoot_mv fb_lag_mv
+if end_error < 0
+  print settle_2pct_us
+else
+  echo "softstart: VOUT ends outside its 2% band, no settling printed"
+end
 wrdata softstart.dat v(vout) v(xdut.xsw.ss) v(fb)
 .endc
 .end

@@ -105,9 +105,11 @@ which are make targets (``make blocks``).
    * - R14
      - The DAC range in volts shrinks with temperature.
      - low
-     - PTAT bias from the beta multiplier, and a DAC reference that follows the tail current, so
-       a trim step is the same voltage at every temperature and load.
-     - ``trim`` at slow over 30 samples prints ``code``.
+     - A DAC reference that follows the tail current keeps a trim step the same voltage at every
+       load. It does not at every temperature: in weak inversion the step is the unit current over
+       gm, which goes as n kT/q, so the reach at -20 C is the smallest (F16). The range is sized
+       for the cold corner (F2).
+     - ``trim`` at slow over 30 samples prints ``code`` and the reach at both ends.
    * - R15
      - Settling after the falling edge was thought impossible with only 0.5 mA to discharge VOUT.
      - none

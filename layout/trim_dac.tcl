@@ -1,12 +1,12 @@
 # Newslew trim DAC: one common-centroid array of sink units, switches and inverters below it
 
-# unit array, top row first: bit number, R reference diode, D dummy. Every group has its
-# centroid on the centre cell, which bit 0 takes.
+# unit array, top row first: bit number, R reference, D dummy, H the gate line's own diode.
+# Every group has its centroid on the centre cell, which bit 0 takes.
 set grid {
     {4 4 4 3 4 R D}
     {3 4 R 4 R 4 4}
     {R 3 R 2 D 3 R}
-    {2 D 1 0 1 R 2}
+    {2 H 1 0 1 R 2}
     {R 3 R 2 D 3 R}
     {4 4 R 4 R 4 3}
     {D R 4 3 4 4 4}
@@ -35,9 +35,9 @@ set switch_pitch 3.4
 # metal2 tracks over each array row, bottom up, then the vertical metal3 buses, left to right
 set row_nets {vss sink0 sink1 sink2 sink3 sink4 ib_dac}
 set row_track_pitch 0.85
-set bus_nets {ib_dac sink4 sink3 sink2 sink1 sink0 vss}
+set bus_nets {ib_dac gline sink4 sink3 sink2 sink1 sink0 vss}
 set channel_nets {fold_a fold_b sink0 sink1 sink2 sink3 sink4 trim0 trim1 trim2 trim3 trim4
-                  trim0b trim1b trim2b trim3b trim4b}
+                  trim0b trim1b trim2b trim3b trim4b ib_dac gline vddl}
 set channel_pitch 0.8
 
 # geometry helpers, in um
@@ -154,6 +154,11 @@ for {set r 0} {$r < $rows} {incr r} {
             rect metal1 [expr {$source - 0.115}] [expr {$gate_y - 0.5}] [expr {$source + 0.245}] [expr {$gate_y + 0.115}]
             continue
         }
+        if {$kind eq "H"} {
+            rect metal1 [expr {$drain - 0.245}] [expr {$gate_y - 0.5}] [expr {$drain + 0.115}] [expr {$gate_y + 0.115}]
+            stack $x $gate_y 1 2
+            continue
+        }
         if {$kind eq "R"} { set net ib_dac } else { set net sink$kind }
         stack $drain $track($net) 1 2
         stack $x $gate_y 1 2
@@ -174,8 +179,8 @@ for {set r 0} {$r < $rows} {incr r} {
         rect metal2 $left [expr {$track($net) - 0.25}] [expr {$bus($net) + 0.25}] [expr {$track($net) + 0.25}]
         stack $bus($net) $track($net) 2 3
     }
-    rect metal2 [expr {$first_active - 0.25}] [expr {$gate_y - 0.25}] [expr {$bus(ib_dac) + 0.25}] [expr {$gate_y + 0.25}]
-    stack $bus(ib_dac) $gate_y 2 3
+    rect metal2 [expr {$first_active - 0.25}] [expr {$gate_y - 0.25}] [expr {$bus(gline) + 0.25}] [expr {$gate_y + 0.25}]
+    stack $bus(gline) $gate_y 2 3
 
     # tap in the wider gap, metal1 only past the gate contacts
     if {$r in $tapped_rows} {
@@ -223,46 +228,54 @@ proc pin {net x y} {
 
 set x [expr {$x0 - 3.0}]
 set switch_right $x
+set row_devices {}
 for {set bit 0} {$bit < 5} {incr bit} {
-    foreach {name type w drain gate source} [slice $bit] {
-        if {$type eq "n"} {
-            lassign [device n $w $switch_l $x $nmos_y 0] bottom top
-            set gate_pad [expr {$bottom - 0.39 - 0.35}]
-        } else {
-            set x [expr {$x - $switch_pitch}]
-            lassign [device p $w $switch_l $x $pmos_y 1] bottom top
-            set gate_pad [expr {$top + 0.39 + 0.35}]
-        }
-        set middle [expr {($bottom + $top) / 2.0}]
-        set xs [strip $x $switch_l -1]
-        set xd [strip $x $switch_l 1]
-
-        # gate
-        rect metal1 [expr {$x - 0.25}] $gate_pad [expr {$x + 0.25}] \
-            [expr {$type eq "n" ? $bottom - 0.2 : $top + 0.25}]
-        stack $x $gate_pad 1 2
-        pin $gate $x $gate_pad
-
-        # source to its rail, or out to a pin
-        if {$source eq "vss"} {
-            rect metal1 [expr {$xs - 0.115}] $top [expr {$xs + 0.115}] [expr {$tap_y(0) - 0.3}]
-        } elseif {$source eq "vddl"} {
-            rect metal1 [expr {$xs - 0.115}] $bottom [expr {$xs + 0.115}] [expr {$vddl_y + 0.3}]
-        } else {
-            rect metal1 [expr {$xs - 0.95}] [expr {$middle - 0.25}] [expr {$xs + 0.115}] [expr {$middle + 0.25}]
-            stack [expr {$xs - 0.7}] $middle 1 2
-            pin $source [expr {$xs - 0.7}] $middle
-        }
-
-        # drain
-        rect metal1 [expr {$xd - 0.115}] [expr {$middle - 0.25}] [expr {$xd + 0.95}] [expr {$middle + 0.25}]
-        stack [expr {$xd + 0.7}] $middle 1 2
-        pin $drain [expr {$xd + 0.7}] $middle
-
-        set switch_right [expr {max($switch_right, $x + 1.5)}]
-        set x [expr {$x + $switch_pitch}]
-    }
+    lappend row_devices {*}[slice $bit]
 }
+lappend row_devices XMH n 1 vddl ib_dac gline
+foreach {name type w drain gate source} $row_devices {
+    if {$type eq "n"} {
+        lassign [device n $w $switch_l $x $nmos_y 0] bottom top
+        set gate_pad [expr {$bottom - 0.39 - 0.35}]
+    } else {
+        set x [expr {$x - $switch_pitch}]
+        lassign [device p $w $switch_l $x $pmos_y 1] bottom top
+        set gate_pad [expr {$top + 0.39 + 0.35}]
+    }
+    set middle [expr {($bottom + $top) / 2.0}]
+    set xs [strip $x $switch_l -1]
+    set xd [strip $x $switch_l 1]
+
+    # gate
+    rect metal1 [expr {$x - 0.25}] $gate_pad [expr {$x + 0.25}] \
+        [expr {$type eq "n" ? $bottom - 0.2 : $top + 0.25}]
+    stack $x $gate_pad 1 2
+    pin $gate $x $gate_pad
+
+    # source to its rail, or out to a pin
+    if {$source eq "vss"} {
+        rect metal1 [expr {$xs - 0.115}] $top [expr {$xs + 0.115}] [expr {$tap_y(0) - 0.3}]
+    } elseif {$source eq "vddl"} {
+        rect metal1 [expr {$xs - 0.115}] $bottom [expr {$xs + 0.115}] [expr {$vddl_y + 0.3}]
+    } else {
+        rect metal1 [expr {$xs - 0.95}] [expr {$middle - 0.25}] [expr {$xs + 0.115}] [expr {$middle + 0.25}]
+        stack [expr {$xs - 0.7}] $middle 1 2
+        pin $source [expr {$xs - 0.7}] $middle
+    }
+
+    # drain
+    rect metal1 [expr {$xd - 0.115}] [expr {$middle - 0.25}] [expr {$xd + 0.95}] [expr {$middle + 0.25}]
+    stack [expr {$xd + 0.7}] $middle 1 2
+    pin $drain [expr {$xd + 0.7}] $middle
+
+    set switch_right [expr {max($switch_right, $x + 1.5)}]
+    set x [expr {$x + $switch_pitch}]
+}
+
+# vddl for XMH's drain, from the rail up to its channel track
+set vddl_x [expr {$switch_right - 0.3}]
+stack $vddl_x $vddl_y 1 2
+pin vddl $vddl_x $vddl_y
 
 # vddl tap and the n-well over the PMOS row
 set pmos_left [expr {$x0 - 3.0 - 1.5}]

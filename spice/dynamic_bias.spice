@@ -1,42 +1,55 @@
 * Dynamic current biasing: a sense pair with triode loads, off at rest, boosting tail and folding current while slewing
 .subckt dynamic_bias inp inn boost_tail boost_fold_a boost_fold_b ib_dyn vin vss
 
-* bias from ib_dyn (0.5 uA)
+* bias from ib_dyn (0.5 uA). Every ratio below is a count of identical units, because the
+* kit's size bins move a scaled device's current by up to 25%.
 XMB0 ib_dyn ib_dyn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB1 stail ib_dyn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2 vlp ib_dyn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR vlp vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT0 stail ib_dyn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1 stail ib_dyn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2 stail ib_dyn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT3 stail ib_dyn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT4 stail ib_dyn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT5 stail ib_dyn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR0 vlp ib_dyn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1 vlp ib_dyn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sense pair, 0.5 uA a side at rest; small drains so that d1 and d2 fall within tens of ns.
-* Its offset (3 sigma near 9 mV) stays below the 25 mV trip. Body to source as in the main pair.
-XMS1 d1 inp stail stail sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2 d2 inn stail stail sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sense pair, 3 uA tail: W/L = 16 keeps it near weak inversion, W*L = 16 um2 keeps 3 sigma of
+* its offset near 9 mV. Body on the common source (isolated p-well) as in the main pair.
+XMS1 d1 inp stail stail sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMS2 d2 inn stail stail sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
-* loads saturate at 2/3 of the sense tail (0.67 uA): triode at rest, so d1 and d2 sit near VIN.
-* One side passes 2/3 of the tail at about 25 mV of input difference, and its drain falls.
-XML1 d1 vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML2 d2 vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* loads, two 1 uA units a side, saturate at 2/3 of the tail: triode at rest. Past that share
+* one drain falls, and the boost reaches 1 uA near 40 mV of input difference (35 mV at slow,
+* 58 mV at fast). The trip must stay above the trim DAC's reach (near 25 mV at the input), or
+* the boost comes on in the calibration follower and moves its balance.
+* Narrow, long units: a triode load puts half its channel on the drain, so the area is kept
+* small, and the low W/L turns the PMOS threshold mismatch into a small current error.
+XMPR vlp vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML1A d1 vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML1B d1 vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML2A d2 vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML2B d2 vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* boost switches from a shared limiter: the boost never exceeds about 80 uA at any VIN
-XMLIM lim vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XM6 bsum d1 lim vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* boost switches, each from its own limiter. A rising load step (inn above inp) gets the full
+* boost, about 50 uA at tt. The falling step is held near 10 uA: a full boost there turned the
+* pass device off past its final point, and the light-load loop then took more than 2 us to
+* recover from the undershoot that followed.
+XMLIM lim vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMLIMF limf vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM6 bsum d1 limf vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM7 bsum d2 lim vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* boost distribution: tail sink and two matched folding sources, each equal to the boost
-XMBD bsum bsum vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* bleed, about 60 nA: without it bsum decays through the diode alone for microseconds after a
-* boost, and the residual boost shifts the amplifier's balance while the follower settles
-XMBL bsum ib_dyn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wide so that it stays saturated with the tail node near 0.2 V at full boost
-XMBT boost_tail bsum vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMBM bp bsum vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMBP bp bp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMBFA boost_fold_a bp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMBFB boost_fold_b bp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* wire load estimates
-Cw1 d1 vss 5f
-Cw2 d2 vss 5f
-Cw3 bsum vss 10f
-Cw4 bp vss 10f
+* boost distribution: tail sink and two folding sources, each equal to the boost, at minimum
+* length to keep bsum and bp fast
+XMBD bsum bsum vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bleed, about 0.25 uA: a diode with no current has almost no conductance, and without it a
+* residual boost lingers for microseconds and moves the amplifier's balance
+XMBL bsum ib_dyn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBT boost_tail bsum vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBMA bp bsum vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBMB bp bsum vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBPA bp bp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBPB bp bp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBFA boost_fold_a bp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBFB boost_fold_b bp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends dynamic_bias

@@ -1,12 +1,12 @@
 # Newslew trim DAC: one common-centroid array of sink units, switches and inverters below it
 
-# unit array, top row first: bit number, R reference, D dummy, H the gate line's own diode.
+# unit array, top row first: bit number, R reference diode, D dummy.
 # Every group has its centroid on the centre cell, which bit 0 takes.
 set grid {
     {4 4 4 3 4 R D}
     {3 4 R 4 R 4 4}
     {R 3 R 2 D 3 R}
-    {2 H 1 0 1 R 2}
+    {2 D 1 0 1 R 2}
     {R 3 R 2 D 3 R}
     {4 4 R 4 R 4 3}
     {D R 4 3 4 4 4}
@@ -154,11 +154,6 @@ for {set r 0} {$r < $rows} {incr r} {
             rect metal1 [expr {$source - 0.115}] [expr {$gate_y - 0.5}] [expr {$source + 0.245}] [expr {$gate_y + 0.115}]
             continue
         }
-        if {$kind eq "H"} {
-            rect metal1 [expr {$drain - 0.245}] [expr {$gate_y - 0.5}] [expr {$drain + 0.115}] [expr {$gate_y + 0.115}]
-            stack $x $gate_y 1 2
-            continue
-        }
         if {$kind eq "R"} { set net ib_dac } else { set net sink$kind }
         stack $drain $track($net) 1 2
         stack $x $gate_y 1 2
@@ -233,6 +228,9 @@ for {set bit 0} {$bit < 5} {incr bit} {
     lappend row_devices {*}[slice $bit]
 }
 lappend row_devices XMH n 1 vddl ib_dac gline
+foreach k {1 2 3 4} {
+    lappend row_devices XDH$k n 1 gline gline vss
+}
 foreach {name type w drain gate source} $row_devices {
     if {$type eq "n"} {
         lassign [device n $w $switch_l $x $nmos_y 0] bottom top

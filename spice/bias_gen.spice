@@ -75,7 +75,9 @@ XPTC ib_dac pcas dac_mid dac_mid sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as
 * start-up
 * The capacitor holds start low while VIN rises, so XK1 and XK2 push current into ngate and
 * ncas. Once the core runs, XS1 lifts start to VIN and only leakage flows here.
-XS1 start pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XS1 start pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit; three, so start keeps up
+XS1B start pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with a 10 us ramp to 5.5 V
+XS1C start pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ at ss and -20 C
 XS2 start vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ off; its leakage keeps start from floating up to VIN in DC
 XCS vss start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gate capacitor, 0.15 pF once inverted; a MIM would see 5.5 V, past its 5 V rating
 XK1 ngate start vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ kick, strong against the NMOS diode

@@ -1,5 +1,5 @@
 * Newslew amplifier input multiplexer and soft start
-.subckt input_switch fb vref cal_out inp inn cal calb az azb vin vss
+.subckt input_switch fb vref cal_out inp inn cal calb az azb cmp_ref vin vss
 
 * Every switch is an NMOS in an isolated p-well (deep n-well on vin) with its body on the
 * side that is lower while it is open. Where either side can be the higher one, the switch is
@@ -38,6 +38,12 @@ XC4 vss ss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58
 XC5 vss ss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMD fdrv cal vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower supply, off in calibration
 XMF fdrv ss fb fb sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 60 uA into fb with ss at 2.3 V, slow corner
+
+* The trim comparator's reference input sees the same 0.55 pF as cal_out behind 100 kohm, so
+* the strobe's kickback moves both inputs alike. On VREF's low source impedance alone the kick
+* on cal_out read as a comparator offset of +20 to +30 mV.
+XRK vref cmp_ref vss sky130_fd_pr__res_high_po w=1 l=307 $ 100 kohm, 55 ns with the capacitor
+XCK cmp_ref vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 $ as XCCAL on cal_out
 
 * wiring
 Cw1 inp vss 5f $ wire load estimate

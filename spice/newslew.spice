@@ -8,10 +8,10 @@ xdyn inp inn tail fold_a fold_b ib_dyn vin vss dynamic_bias
 xdac fold_a fold_b trim4 trim3 trim2 trim1 trim0 dac_ref vddl vss trim_dac
 xpass gate vin vout sense vss pass_device
 xdiv vout fb vss divider
-xsw fb_in vref cal_out inp inn cal calb az azb vin vss input_switch
+xsw fb_in vref cal_out inp inn cal calb az azb cmp_ref vin vss input_switch
 xlscal cal_l cal calb vddl vin vss level_shifter
 xlsaz az_l az azb vddl vin vss level_shifter
-xcmp cal_out vref comp_clk comp vddl vss comparator
+xcmp cal_out cmp_ref comp_clk comp vddl vss comparator
 xuvlo vin tap uvlo_en vref uvlo_ref vss uvlo_divider
 xcmpu tap uvlo_ref comp_clk vin_ok vddl vss comparator
 .ends newslew_analog

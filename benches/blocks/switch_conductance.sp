@@ -9,17 +9,17 @@ Vgate high 0 {vgate}
 Vnode node 0 0
 
 * regulation: fb to inp, soft-start node to inn
-Xreg node node node inp_reg inn_reg 0 high 0 high vin 0 input_switch
+Xreg node node node inp_reg inn_reg 0 high 0 high ref_reg vin 0 input_switch
 Vfbinp inp_reg node {delta}
 Vssinn inn_reg node {delta}
 
 * evaluate: vref to inp and to inn
-Xeval 0 node node inp_eval inn_eval high 0 0 high vin 0 input_switch
+Xeval 0 node node inp_eval inn_eval high 0 0 high ref_eval vin 0 input_switch
 Vrefinp inp_eval node {delta}
 Vrefinn inn_eval node {delta}
 
 * follower: cal_out to inn
-Xfollow 0 node node inp_follow inn_follow high 0 high 0 vin 0 input_switch
+Xfollow 0 node node inp_follow inn_follow high 0 high 0 ref_follow vin 0 input_switch
 Vcalinn inn_follow node {delta}
 
 Vin vin 0 {vgate}

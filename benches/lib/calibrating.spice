@@ -7,7 +7,7 @@ xdyn inp inn tail fold_a fold_b ib_dyn vin vss dynamic_bias
 xdac fold_a fold_b trim4 trim3 trim2 trim1 trim0 dac_ref vddl vss trim_dac
 xpass gate vin vout sense vss pass_device
 xdiv vout fb vss divider
-xsw fb vref cal_sw inp inn cal calb az azb vin vss input_switch
-xcmp cal_amp vref vss comp vddl vss comparator
+xsw fb vref cal_sw inp inn cal calb az azb cmp_ref vin vss input_switch
+xcmp cal_amp cmp_ref vss comp vddl vss comparator
 rload vout vss 1.8k
 .ends calibrating

@@ -5,7 +5,7 @@ VVP     := build/rtl/sar_control.vvp
 IVLNG   := $(shell dirname $$(readlink -f $$(command -v ngspice)))/../lib/ngspice/ivlng.vpi
 CORNER  ?= tt
 
-.PHONY: all rtl system have-gnuplot plot test tests signoff blocks layout clean
+.PHONY: all rtl system have-gnuplot plot test tests signoff blocks layout layout-plots crossings clean
 
 all: plot
 
@@ -16,6 +16,12 @@ LAYOUT_CELLS := error_amp dynamic_bias trim_dac
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# pictures of the drawn blocks; doc/plots holds the committed copies
+layout-plots: layout
+	for cell in $(LAYOUT_CELLS); do \
+	    klayout -zz -r doc/plots/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png || exit 1; \
+	done
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout

@@ -227,13 +227,16 @@ set row_devices {}
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend row_devices {*}[slice $bit]
 }
-lappend row_devices XMH n 1 vddl ib_dac gline
-foreach k {1 2 3 4} {
-    lappend row_devices XDH$k n 1 gline gline vss
-}
+lappend row_devices XMH n 1 vddl ib_dac gline XPD n 1 gline vddl vss
+set lengths {XPD 8}
 foreach {name type w drain gate source} $row_devices {
+    # a longer device moves the row on by its extra length, half before and half after it
+    set l [expr {[dict exists $lengths $name] ? [dict get $lengths $name] : $switch_l}]
+    set extra [expr {($l - $switch_l) / 2.0}]
+    set x [expr {$x + $extra}]
+
     if {$type eq "n"} {
-        lassign [device n $w $switch_l $x $nmos_y 0] bottom top
+        lassign [device n $w $l $x $nmos_y 0] bottom top
         set gate_pad [expr {$bottom - 0.39 - 0.35}]
     } else {
         set x [expr {$x - $switch_pitch}]
@@ -241,8 +244,8 @@ foreach {name type w drain gate source} $row_devices {
         set gate_pad [expr {$top + 0.39 + 0.35}]
     }
     set middle [expr {($bottom + $top) / 2.0}]
-    set xs [strip $x $switch_l -1]
-    set xd [strip $x $switch_l 1]
+    set xs [strip $x $l -1]
+    set xd [strip $x $l 1]
 
     # gate
     rect metal1 [expr {$x - 0.25}] $gate_pad [expr {$x + 0.25}] \
@@ -270,7 +273,8 @@ foreach {name type w drain gate source} $row_devices {
     set x [expr {$x + $switch_pitch}]
 }
 
-# vddl for XMH's drain, from the rail up to its channel track
+# vddl for XMH's drain and XPD's gate, from the rail up to its channel track
+set switch_right [expr {$switch_right + 1.0}]
 set vddl_x [expr {$switch_right - 0.3}]
 stack $vddl_x $vddl_y 1 2
 pin vddl $vddl_x $vddl_y
@@ -312,6 +316,25 @@ foreach net $bus_nets {
     set high [expr {$net eq "vss" ? $tap_y(1) : $last_y + $gate_line}]
     rect metal3 [expr {$bus($net) - 0.25}] [expr {$low - 0.25}] [expr {$bus($net) + 0.25}] [expr {$high + 0.25}]
 }
+
+# compensation MIM under the vddl rail, turned so that its top plate faces the buses: ib_dac
+# reaches the top plate on metal4, vss the bottom plate on metal3 from below
+set mim_w 12.2
+set mim_cell_w 14.06
+set mim_cell_h 12.6
+set mim_x [expr {$bus(ib_dac) - 1.5 - $mim_cell_w}]
+set mim_y [expr {$vddl_y - 0.3 - 2.0 - $mim_cell_h}]
+box values [um $mim_x] [um $mim_y] [um $mim_x] [um $mim_y]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCIB_1 w $mim_w l $mim_w nx 1 ny 1
+sideways
+set ib_y [expr {$mim_y + $mim_cell_h / 2.0}]
+rect metal3 [expr {$bus(ib_dac) - 0.25}] [expr {$ib_y - 0.25}] [expr {$bus(ib_dac) + 0.25}] $channel(ib_dac)
+stack $bus(ib_dac) $ib_y 3 4
+rect metal4 [expr {$mim_x + 8.0}] [expr {$ib_y - 0.25}] [expr {$bus(ib_dac) + 0.25}] [expr {$ib_y + 0.25}]
+set vss_y [expr {$mim_y - 2.0}]
+rect metal3 [expr {$bus(vss) - 0.25}] [expr {$vss_y - 0.25}] [expr {$bus(vss) + 0.25}] $tap_y(0)
+rect metal3 [expr {$mim_x + 0.5}] [expr {$vss_y - 0.25}] [expr {$bus(vss) + 0.25}] [expr {$vss_y + 0.25}]
+rect metal3 [expr {$mim_x + 0.5}] [expr {$vss_y - 0.25}] [expr {$mim_x + 1.0}] [expr {$mim_y + 1.0}]
 
 # ports, in the order of the subcircuit
 set index 0

@@ -7,14 +7,13 @@
 
 * reference, 13 units, with their gates on a line that XMH drives from vddl. Charged from
 * ib_dac's 0.1 uA alone, the 44 gates (about 6 pF) took 40 us to settle at the slow corner,
-* and the search ran with the DAC far from its reference.
+* and the search ran with the DAC far from its reference. The loop through XMH and the
+* reference units must be compensated: XPD biases XMH at 2 to 5 uA, which puts the gate
+* line's pole near 1 MHz, and XCIB sets the loop's crossing below it. With a weak pull-down
+* alone the line overshot and relaxed every few microseconds.
 XMH vddl ib_dac gline vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* These four diodes keep XMH on and pull the line back down when it overshoots at power-up:
-* one unit alone (7.7 nA) needed tens of microseconds at the fast corner.
-XDH1 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDH2 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDH3 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDH4 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD gline vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 150 kohm in triode
+XCIB ib_dac vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pF
 XD0 ib_dac gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XD1 ib_dac gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XD2 ib_dac gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -20,3 +20,14 @@ of the sequence, and the reference current only has to charge the drains and XMH
 diode-connected unit on the line keeps XMH conducting. With the change in the schematic alone the
 same whole-circuit run at slow ended at code 16 with VOUT 3.7 mV off; DNL over 30 samples at slow
 stayed at 0.40 LSB (schematic) and the drawn block passes DRC, LVS and its DNL row.
+
+## The follower loop rang
+The first follower had only a weak pull-down on the gate line (one unit, then four small
+diodes, tens of nanoamperes). The loop through the follower and the reference units then had
+its slow pole at `ib_dac` and its second one at the gate line, and it relaxed every few
+microseconds with the DAC reference swinging from 0.1 to 2 V (tt, schematic, a power-up deck
+with the calibration path). A long NMOS with its gate on vddl (XPD, about 150 kohm) now biases
+the follower at 2 to 5 uA, and 0.3 pF on `ib_dac` (XCIB) sets the loop's crossing below the
+gate line's pole. The same deck then settled without ringing at tt, slow and fast: the gate line
+reached its final value 8 to 18 us after VIN started on a 10 us ramp, and a code step moved the
+follower offset once and stayed.

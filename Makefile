@@ -63,5 +63,18 @@ test: rtl layout tests signoff
 blocks: rtl
 	benches/blocks/run_all.sh
 
+# each block's shortest bench at the four crossings of the ranges, outside CI (doc/crossings.md)
+CROSSINGS       := slow_cold_high,fast_hot_low,slow_passives_low,fast_passives_high
+CROSSING_BENCHES := comparator_block por level_shifter_block bias_gen_block biasstart \
+                    switch_conductance dac amp_follower dyn_rest uvlo softstart loop psrr dropout iq \
+                    loadstep follower
+JOBS            ?= $(shell nproc)
+
+crossings: rtl layout
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim crossings/newslew.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
+	        --out build/crossings/$$bench || status=1; \
+	done; exit $$status
+
 clean:
 	rm -rf build spec

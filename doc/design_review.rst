@@ -154,3 +154,128 @@ which are make targets (``make blocks``).
        (at most 50 mV) holds it there. The turn-on with both inputs near 0 V was not examined in
        more detail.
      - ``system`` ``overshoot_mv`` at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut was read once more against its own runs: its netlists, benches and tests, a
+clean-clone CI run, and short runs of single benches at one corner. Each finding below names
+the run or test that now covers it; what is still open stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The trim bench took an operating point that had fallen back to a transient op as a
+       result; one such point decided a sample's code and gave the row's worst figure.
+     - high
+     - Every operating point is checked; a fallback is replaced by a settled transient from the
+       previous point or fails the sample, and the count is printed (``fallbacks``).
+     - ``trim`` at every corner; ``tests/trim_test.tcl``.
+   * - F2
+     - The DAC reached about -9 to +8.5 mV at the input at slow, and three of 30 samples ended
+       at code 31.
+     - high
+     - Units at ib_dac/13 instead of /32 (2.46 times the current), 6/8 um each for the DNL row.
+       The reach at slow is now -27 to +20 mV about a systematic offset of -2.6 mV at code 16
+       (schematic, no mismatch). The DAC's gate line is driven by a follower from vddl, because
+       the larger units took 40 us to settle on the 0.1 uA reference.
+     - ``trim`` prints ``reach_low_mv`` and ``reach_high_mv``; ``dac`` over 30 samples;
+       ``system`` at every corner.
+   * - F3
+     - The trimmed output moved by -7.7 mV from VIN 3.3 to 5.5 V at slow.
+     - high
+     - The sense device now copies the pass current at any VIN (F4), so the dead zone holds
+       the amplifier in its calibration state at 1 mA at every VIN.
+     - ``trim`` prints the error at 2.3, 3.3 and 5.5 V.
+   * - F4
+     - The 1:1000 sense device passed 4 to 5 uA at 1 mA and 5.5 V, so the dead zone had to be
+       8 uA wide and cost the load step and PSRR.
+     - high
+     - One 20 um finger of the pass device (1:120, same model bin) with its drain held near VOUT
+       by a Vsg-matched PMOS pair; 8.7 uA at 1 mA at every corner and VIN; dead zone 12 uA
+       (1.4 mA of load). See ``doc/notes/sense_ratio.md``.
+     - ``loadstep``, ``psrr`` and ``trim`` at every corner.
+   * - F5
+     - PSRR 23.6 dB at slow: the adaptive folding mirror's diode needed 2.07 V of Vsg at
+       VIN 2.3 V and carried the ripple into both summing nodes.
+     - high
+     - Mirror 64/1 with 32/1 outputs, Miller capacitor 2.2 pF, 6 uA drawn from VOUT by the
+       sense bias. See ``doc/notes/psrr_slow.md``.
+     - ``psrr`` at every corner.
+   * - F6
+     - The biaser acted about 50 ns after the edge, after most of the dip.
+     - high
+     - Sense tail 3 uA, small triode loads, boost mirrors at L = 0.5 um, a limited boost on the
+       falling edge. The undershoot stays above the 150 mV stretch row on the extracted core.
+     - ``loadstep`` at every corner; ``dyn_rest`` over 30 samples.
+   * - F7
+     - The power-on reset released at VDDL 0.97 V on a 1 ms ramp, where the level shifters do
+       not switch.
+     - high
+     - A level detector with hysteresis and a release delay of a few microseconds, so the logic
+       also sees a clock edge in reset.
+     - ``por`` at every corner (release level, delay, re-arm, idle current).
+   * - F8
+     - VOUT left 0 V 5 us after ``ready`` and jumped to 1.65 V: the NMOS pair is off while the
+       soft-start node is low.
+     - medium
+     - Soft start on the feedback side: a follower from the soft-start node holds FB high and
+       lets go as the node falls, so both inputs stay near 1.2 V.
+     - ``softstart`` at every corner (time to 2%, overshoot).
+   * - F9
+     - MIM capacitors held at VIN 5.5 V, past the kit's 5 V range.
+     - medium
+     - Gate capacitors in bias_gen, uvlo_divider, the level shifters and the soft start. The
+       Miller capacitor (5.5 V in calibration) and the amplifier's cal_out capacitor (5.5 V
+       with the logic rail off) are still MIMs and stand in ``signoff/pending``.
+     - ``ratings`` at every corner prints every MIM's largest voltage.
+   * - F10
+     - The evaluate gain was judged on one nominal run; two slow samples read 8.8 and 9.5.
+     - medium
+     - A row on ``trim.eval_gain`` over 30 samples at every corner.
+     - ``trim``.
+   * - F11
+     - The own tests passed with the SAR decision or the comparator bisection inverted; deck
+       calculations had no known-answer test.
+     - medium
+     - The trim bench recomputes the code and the bisection from its printed steps;
+       ``tests/decks_test.tcl`` runs every deck's control block on made-up circuits.
+     - ``tests/``.
+   * - F12
+     - ``biasstart`` read a current leaving its band as settled, and loaded bias_gen with one
+       diode.
+     - medium
+     - The last point outside the band sets the time and both copies must end inside it; the
+       loads are the real error amplifier, biaser and DAC.
+     - ``biasstart``; ``tests/decks_test.tcl``.
+   * - F13
+     - ``dropout`` never checked the regulated level and searched from t = 0.
+     - low
+     - No dropout is printed for a level more than 30 mV from 1.8 V; the search starts after the
+       settled point.
+     - ``dropout``; ``tests/decks_test.tcl``.
+   * - F14
+     - Phase margin read at the first crossing only; summing-node minima printed with a claim
+       and no row.
+     - low
+     - Worst margin over every crossing in ``loop``, ``follower`` and ``amp_follower``; the
+       minima are printed as figures with no claim.
+     - ``tests/decks_test.tcl``.
+   * - F15
+     - CI took 41 minutes, 85% of it in the trim bench; ``make`` needed gnuplot and took 9 minutes.
+     - medium
+     - The trim bench measures the comparator and the gain in sessions of their own; ``make``
+       checks for gnuplot before the whole-circuit run.
+     - CI wall time in the README.
+   * - F16
+     - R14's fix claimed a trim step that does not move with temperature.
+     - low
+     - R14 corrected; the range is sized for the cold corner (F2).
+     - ``trim`` reach at each corner.

@@ -72,6 +72,10 @@ test loadstep-never-settles {a level still moving at the end of the plateau is a
     run_post loadstep_post.tcl loadstep.dat {0 1.8 5e-6 1.8 5.1e-6 1.6 12e-6 1.9 20e-6 1.8}
 } -returnCodes error -match glob -result {*settle*}
 
+test loadstep-not-recovered {VOUT 30 mV below its level before the steps at the end is an error} -body {
+    run_post loadstep_post.tcl loadstep.dat {0 1.8 5e-6 1.8 5.1e-6 1.6 5.8e-6 1.795 12e-6 1.795 12.1e-6 1.95 13.5e-6 1.77 20e-6 1.77}
+} -returnCodes error -match glob -result {*-30.0 mV from its level before the steps*}
+
 # Follower: az rises at 1 us, cal_out rises from a rail, overshoots to 1.21 V and comes back
 # into 1.187 V + 1 mV at 1.2 + 0.1 * 0.022 / 0.0225 us
 test follower-settle {follower settling into a 1 mV band} -body {

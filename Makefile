@@ -50,7 +50,7 @@ tests:
 	tests/run
 
 # every configuration in signoff/, the whole circuit last; each one's verdict is kept
-CONFIGS := $(filter-out $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
+CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
 
 signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \

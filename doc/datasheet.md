@@ -20,11 +20,11 @@ simulation of the schematic netlists (no block is drawn or extracted yet) and na
 
 | step | duration | state |
 | --- | --- | --- |
-| power-on reset | until about 6 us (tt) to 12 us (slow) after VDDL | pass gate held at VIN, code 10000 |
+| power-on reset | until VDDL passes 1.28 to 1.55 V, then 2.5 to 6 us more | pass gate held at VIN, code 10000 |
 | UVLO | until VIN passes about 2.2 V, seen twice | comparators clocked every cycle |
 | settle | 2 us | both amplifier inputs on VREF |
 | search | 10 us, 2 us a bit | follower, evaluate and strobe for each bit, MSB first |
-| regulation | from `ready` | soft start over about 2 us, clocks stopped, UVLO divider off |
+| regulation | from `ready` | soft start: VOUT rises as the soft-start node falls past about 2 V, 1.5 us (slow) to 6 us (fast) after `ready`; clocks stopped, UVLO divider off |
 
 A low `vin_ok` after `ready` is ignored, so a VIN dip never restarts calibration.
 
@@ -67,15 +67,23 @@ The load step above is `signoff sim signoff/newslew.toml loadstep --corner tt` (
 
 | cell | contents | key sizes |
 | --- | --- | --- |
-| pass_device | 12 x 200/0.5 um PMOS (10 fingers each), 2.4/0.5 um sense device, 3 pF MIM Miller capacitor | |
-| error_amp | NMOS pair 20/2 in an isolated p-well, folded cascode at 1 uA a side, diode summing nodes, cascoded push-pull output, steering to `cal_out`, adaptive bias from the sense device with an 8 uA dead zone, DAC reference that follows the tail | tail 1 uA at rest, 0.55 pF on `cal_out` |
-| dynamic_bias | sense pair 4/1 with loads that saturate at 2/3 of its 1 uA tail, boost limited to about 80 uA, 60 nA bleed | |
-| trim_dac | 31 unit sinks of 2/8 um steered to either folding node, 32-unit reference diode | about 3 nA a unit at rest |
-| comparator | StrongARM with 25/2 input pair and NAND SR latch on VDDL | 2 mV offset sigma (tt, 12 seeds) |
-| bias_gen | cascoded weak-inversion beta multiplier, PTAT, with start-up | 1.0, 0.5 and 0.1 uA outputs (tt) |
-| input_switch | NMOS switches in isolated p-wells, soft-start 400 kohm and 5 pF | |
+| pass_device | 12 x 200/0.5 um PMOS (10 fingers each); one 20/0.5 um sense finger (1:120) whose drain a Vsg-matched PMOS pair holds near VOUT, biased with 6 uA from VOUT; MIM Miller capacitor | 2.2 pF |
+| error_amp (drawn) | NMOS pair 20/2 in an isolated p-well (ABBA with dummies), folded cascode at 1 uA a side, diode summing nodes, cascoded push-pull output, steering to `cal_out`, adaptive bias of a quarter of the sense current into the tail and each folding source above a 12 uA dead zone, DAC reference that follows the tail | tail 1 uA at rest, 0.55 pF on `cal_out` |
+| dynamic_bias (drawn) | sense pair 16/1 on a 3 uA tail with unit triode loads that saturate at 2/3 of it; full boost on a rising load step, limited near 10 uA on a falling one | trip near 40 mV (tt) |
+| trim_dac (drawn) | 31 unit sinks of 6/8 um at ib_dac/13 in one common-centroid array, steered to either folding node; the units' gate line is driven by a follower from VDDL and compensated on `ib_dac` | 7.7 nA a unit, 15.8 nA differential LSB (tt) |
+| comparator | StrongARM with 25/2 input pair and NAND SR latch on VDDL; the trim comparator's reference sits behind 100 kohm and 0.55 pF, as `cal_out` does | |
+| bias_gen | cascoded weak-inversion beta multiplier with start-up | 1.0, 0.5 and 0.1 uA outputs (tt) |
+| input_switch | NMOS switches in isolated p-wells; soft start on the feedback side: a follower from the soft-start node (860 kohm, 5.8 pF of gate capacitors, at VIN in calibration) holds FB high and lets go | |
 | level_shifter | VDDL to VIN cross-coupled shifter, powers up calibrating | two instances |
-| uvlo_divider | 11 x 30 kohm res_high_po, 2 pF on the tap, NMOS foot switch | trip 2.2 V |
+| uvlo_divider | 11 x 30 kohm res_high_po, gate capacitors on the tap, NMOS foot switch; the UVLO comparator's reference through 82 kohm and the same capacitors | trip 2.2 V |
 | divider | 3 x 30 kohm res_high_po, 1472 um2 each | |
-| por | RC and Schmitt trigger on VDDL | |
+| por | level detector (1.1 Mohm against a long NMOS) with about 110 mV of hysteresis and a release delay | 1.5 uA from VDDL (tt) |
 | sar_control | SystemVerilog, simulated in Icarus through ngspice's d_cosim | |
+
+The three drawn blocks are laid out by `layout/*.tcl` (Magic, the kit's device generators):
+
+![error_amp](plots/error_amp_layout.png)
+
+![dynamic_bias](plots/dynamic_bias_layout.png)
+
+![trim_dac](plots/trim_dac_layout.png)

@@ -65,45 +65,58 @@ Two commands do everything from a fresh clone:
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the logic, runs the whole circuit at tt (`signoff sim signoff/newslew.toml system --corner tt`) and draws VIN, VOUT and the trim code into `build/system_tt.png` |
-| `make test` | builds everything from source, runs the project's own tests (`tests/run`) and then `signoff run signoff/newslew.toml` |
+| `make` | builds the logic and the drawn core, runs the whole circuit at tt (`signoff sim signoff/newslew.toml system --corner tt`) and draws VIN, VOUT and the trim code into `build/system_tt.png` |
+| `make test` | builds everything from source (logic and layout), runs the project's own tests (`tests/run`) and then `signoff run` on every configuration in `signoff/`: the three drawn blocks, then the whole circuit |
 
-`make blocks` runs every block bench at the three corners and keeps their output in
-`build/blocks/`. `make CORNER=slow` runs the main job at another corner.
+Other targets: `make layout` draws `error_amp`, `dynamic_bias` and `trim_dac` into
+`build/layout/` with Magic, `make layout-plots` renews their pictures in `doc/plots/`,
+`make blocks` runs every block bench at the three corners into `build/blocks/`, and
+`make crossings` runs each block's shortest bench at the four crossings of the specification's
+ranges (`crossings/newslew.toml`, outside CI; the last run is recorded in `doc/crossings.md`).
+`make CORNER=slow` runs the main job at another corner.
 
 The project needs the sign-off command `signoff`, which holds every figure to the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in
 `signoff/pending` the verdict is `SIGNOFF OPEN`. It also needs ngspice 45 (with its Icarus
-co-simulation library), Icarus Verilog, tclsh 8.6 and, for `make`, gnuplot. The SKY130 PDK is
-read from `$PDK_ROOT`.
+co-simulation library), Icarus Verilog, Magic and KLayout with the SKY130 PDK in `$PDK_ROOT`,
+tclsh 8.6 and, for the picture that `make` draws, gnuplot (checked before the run starts).
 
-CI (`.ci/run`) installs what it needs and runs `make test`. Its wall time on an 8-core machine, on a fresh clone of the tree before the last documentation commit, was 687 s (11.5 minutes), with SIGNOFF OPEN and 120 of 120 own tests passing.
+CI (`.ci/run`) installs what it needs and runs `make test`. CI_TIME_LINE
 
 ## Design
 
-The pass device (2400/0.5 um PMOS) carries a 3 pF Miller capacitor from its gate to VOUT, so the
-dominant pole is the gate and the second pole is gm(pass)/CL. The divider's 20 uA is the minimum
-load, which keeps the second pole near 0.7 MHz at no load. A 1:1000 sense device feeds twice its
-current into the amplifier's tail and each folding source, so the loop's bandwidth grows with
-load at no cost at rest. The first 8 uA of sense current is sunk by a dead zone, so the
-amplifier at the 1 mA trim load runs exactly as it did while calibrating.
+The pass device (2400/0.5 um PMOS) carries a 2.2 pF Miller capacitor from its gate to VOUT, so
+the dominant pole is the gate and the second pole is gm(pass)/CL. The divider's 20 uA and 6 uA
+drawn by the sense bias are the minimum load, which keeps the phase margin at no load above 45
+degrees. One 20 um finger of the pass device is the sense device (1:120 in the same model bin),
+and a Vsg-matched PMOS pair holds its drain near VOUT, so it copies the pass current at any VIN.
+A quarter of its current goes into the amplifier's tail and into each folding source, so the
+loop's bandwidth grows with load at no cost at rest. The first 12 uA of sense current (1.4 mA of
+load) is sunk by a dead zone, so the amplifier at the 1 mA trim load runs as it did while
+calibrating.
 
 The error amplifier is an NMOS-input folded cascode whose two branches end in diode-connected
 summing nodes. These drive a cascoded push-pull output, NMOS from one branch and PMOS through a
 mirror from the other, so the pass gate swings from rail to rail. The dynamic biaser is a second
 input pair with triode PMOS loads. At rest both loads stay in triode and the biaser adds nothing.
-Past about 25 mV of input difference one load saturates, its drain falls and a limited boost of
-up to 80 uA goes into the tail and, equally, into both folding sources.
+Past about 40 mV of input difference one load saturates, its drain falls and a boost goes into
+the tail and, equally, into both folding sources; on a falling load step the boost is limited.
 
 At start-up the logic holds the pass gate at VIN, steers the amplifier's own output devices to
 `cal_out` and runs a 5-bit search on a current DAC at the folding nodes. Each bit has a follower
 phase (`inn` on `cal_out`), 1 us of evaluate with both inputs on VREF and a strobe of the
-StrongARM comparator. The DAC's reference follows the tail current, so a trim step is the same
-voltage at the input whatever the load. When the code is final the soft-start node rises to VREF
-with a 2 us time constant and the clocks stop.
+StrongARM comparator, whose reference input sits behind the same capacitance as `cal_out` so its
+kickback is common to both inputs. The DAC's units are one common-centroid array whose gate line
+a follower drives, so the reference settles before the search. When the code is final a follower
+that held the feedback node high lets go as the soft-start node falls, so VOUT rises under the
+loop with both amplifier inputs near 1.2 V, and the clocks stop.
 
-More detail is in `doc/datasheet.md`, the design review in `doc/design_review.rst`, and each
-design failure met so far in `doc/notes/`.
+The power-on reset releases on a VDDL level (1.28 to 1.55 V) plus a few microseconds, and the
+UVLO comparator's reference sits behind the tap's own impedance, so it trips near 2.2 V with both
+comparators strobing.
+
+More detail is in `doc/datasheet.md`, the design review in `doc/design_review.rst`, the
+crossings run in `doc/crossings.md`, and each design failure met so far in `doc/notes/`.
 
 ## Files
 
@@ -112,6 +125,8 @@ design failure met so far in `doc/notes/`.
 | `spice/` | one hand-written subcircuit a file, the top level `newslew.spice` and the logic wrapper `sar_control.spice` |
 | `rtl/` | `sar_control.sv`, the start-up sequencer, SAR register and clock gate |
 | `benches/` | ngspice decks of the specification's rows, the trim command bench and the post-processing in Tcl; `benches/blocks/` holds the block benches |
-| `signoff/` | the configuration, the locked limits (copied unchanged) and `pending` |
-| `tests/` | tests of the project's own measurement code and their cases |
+| `layout/` | Magic Tcl scripts of the drawn core (`error_amp`, `dynamic_bias`, `trim_dac`) |
+| `signoff/` | the configurations, the locked limits (copied unchanged) and `pending` |
+| `crossings/` | the configuration of the crossings run, which CI does not run |
+| `tests/` | tests of the project's own measurement code, their cases and the planted faults |
 | `doc/` | datasheet, design review, design notes and plots |

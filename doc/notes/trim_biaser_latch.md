@@ -30,3 +30,15 @@ A load step or a fast line step can leave the regulator in the high state, and a
 trial far from balance can trip the biaser during calibration. This is open with the owners
 of `dynamic_bias` and `error_amp`. The trim bench reaches every point the way the chip would
 and reports an end of the DAC that does not settle in `reach_unsettled`.
+
+## In the full run
+`signoff run signoff/newslew.toml` on a clean clone (extracted error_amp, dynamic_bias and
+trim_dac, 30 samples a corner) showed both states. In three samples (tt 19, slow 19 and 28) the
+search was right and VOUT was within 0.8 mV at 2.3 V, but after the bench's VIN ramp to 3.3 or
+5.5 V it stayed 60 to 82 mV high, untrimmed the same, which is the biaser's high state in
+regulation. In two samples (tt 4, fast 4) the follower offset at code 16 was +34 mV, beyond the
+biaser's trip, and the DAC no longer moved the follower, so the bench gave no figure. The boost's
+own mismatch into the tail and the folding sources sets an input offset larger than the trip,
+so the state holds. The fix must keep that offset below the trip in every sample (a smaller or
+better matched boost, a higher trip, or a boost that decays) and is not built yet; the rows
+trim_error and evaluate_gain_mismatch stand in signoff/pending.

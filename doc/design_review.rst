@@ -213,8 +213,11 @@ the run or test that now covers it; what is still open stands in ``signoff/pendi
      - The biaser acted about 50 ns after the edge, after most of the dip.
      - high
      - Sense tail 3 uA, small triode loads, boost mirrors at L = 0.5 um, a limited boost on the
-       falling edge. The undershoot stays above the 150 mV stretch row on the extracted core.
-     - ``loadstep`` at every corner; ``dyn_rest`` over 30 samples.
+       falling edge. The undershoot stays above the 150 mV stretch row on the extracted core
+       (227 mV at slow). With the boost on, the trim no longer nulls the offset, and in a few
+       mismatch samples that offset exceeds the trip, so the biaser latches on; this is open
+       (``doc/notes/trim_biaser_latch.md``).
+     - ``loadstep`` at every corner; ``dyn_rest`` over 30 samples; ``trim`` over 30 samples.
    * - F7
      - The power-on reset released at VDDL 0.97 V on a 1 ms ramp, where the level shifters do
        not switch.
@@ -239,7 +242,8 @@ the run or test that now covers it; what is still open stands in ``signoff/pendi
    * - F10
      - The evaluate gain was judged on one nominal run; two slow samples read 8.8 and 9.5.
      - medium
-     - A row on ``trim.eval_gain`` over 30 samples at every corner.
+     - A row on ``trim.eval_gain`` over 30 samples at every corner. It reads 7.46 at slow and
+       stands in ``signoff/pending``.
      - ``trim``.
    * - F11
      - The own tests passed with the SAR decision or the comparator bisection inverted; deck

@@ -24,40 +24,45 @@ analog device is a g5v0d10v5 transistor, resistors are res_high_po and capacitor
 
 ## Results
 
-Figures are from the schematic netlists (no block is drawn yet), from the runs named in the
-last column, and hold at every corner unless the row says otherwise. Corners: tt (3.3 V, 27 C),
-slow (ss, 2.3 V, -20 C, high R and C) and fast (ff, 5.5 V, 85 C, low R and C).
+Figures are from one `signoff run` of every configuration on a clean clone of this tree
+(24 December 2026). In every bench of `signoff/newslew.toml` the three drawn blocks
+(`error_amp`, `dynamic_bias`, `trim_dac`) are their extracted netlists (Magic, capacitance only)
+and every other block is its schematic with wire-load estimates; signoff labels such a mixed run
+"on the schematic". Corners: tt (3.3 V, 27 C), slow (ss, 2.3 V, -20 C, high R and C) and fast
+(ff, 5.5 V, 85 C, low R and C). Rows hold at every corner unless the row says otherwise.
 
-| row | limit | result | worst at | status | run |
+| row | limit | result | worst at | status | bench |
 | --- | --- | --- | --- | --- | --- |
-| dropout at 20 mA | at most 300 mV | 143 mV | slow, 85 C | met | bench `dropout` |
-| output after trim, 1 mA, 2.3 to 5.5 V, 30 mismatch samples a corner | at most 15 mV | 10.0 mV | slow (tt 3.0, fast 3.2) | met | bench `trim` |
-| undershoot, 0.5 to 20 mA in 500 ns | at most 250 mV | 236 mV | fast | met | bench `loadstep` |
-| settling after the rising edge | at most 2 us | 0.68 us | slow | met | bench `loadstep` |
-| settling after the falling edge | at most 2 us | 1.18 us | fast | met | bench `loadstep` |
-| PSRR at 100 kHz, 20 mA | at least 25 dB | 23.6 dB | slow (tt 25.9, fast 27.1) | open | bench `psrr` |
-| phase margin at 0 mA | at least 45 deg | 54.2 deg | fast | met | bench `loop` |
-| phase margin at 20 mA | at least 45 deg | 81.3 deg | fast | met | bench `loop` |
-| quiescent current, tt | at most 80 uA | 30.8 uA | tt | met | bench `iq` |
-| trim code final after VIN passes 2.3 V | at most 20 us | 15.0 us | tt | met | bench `system`, whole circuit with the logic |
-| whole circuit at tt, 1 mA | at most 15 mV | 1.1 mV | tt | met | bench `system` |
-| whole circuit at every corner | at most 15 mV | 5.4 mV | slow | met | bench `system` |
-| bias start-up, 10 us and 1 ms ramps | at most 3 us | 0 us | every corner | met | bench `biasstart` |
-| start-up overshoot (project row) | at most 50 mV | 1.4 mV | fast | met | bench `system` |
-| follower phase margin (project row) | at least 45 deg | 57.8 deg | fast | met | bench `follower` |
-| follower settling from a rail (project row) | at most 0.5 us | 0.557 us | slow | open | bench `follower` |
-| evaluate gain (project row) | at least 10 | 11.9 | slow | met | bench `follower` |
-| undershoot, stretch | at most 150 mV | 236 mV | fast | missed (gates nothing) | bench `loadstep` |
-| quiescent current, stretch | at most 40 uA | 30.8 uA | tt | met | bench `iq` |
+| dropout at 20 mA | at most 300 mV | 163 mV | slow, 85 C | met | `dropout` |
+| output after trim, 1 mA, 2.3 to 5.5 V, 30 samples a corner | at most 15 mV | fast 3.9 mV; tt 74.6 and slow 82.0 mV in three samples, two samples give no figure | slow | open | `trim` |
+| undershoot, 0.5 to 20 mA in 500 ns | at most 250 mV | 227 mV | slow | met | `loadstep` |
+| settling after the rising / falling edge | at most 2 us | 0.59 / 1.00 us | slow / fast | met | `loadstep` |
+| PSRR at 100 kHz, 20 mA | at least 25 dB | 27.1 dB (tt 32.8, fast 34.1) | slow | met | `psrr` |
+| phase margin at 0 / 20 mA | at least 45 deg | 50.7 / 73.1 deg | fast | met | `loop` |
+| quiescent current, tt | at most 80 uA | 39.4 uA | tt | met | `iq` |
+| trim code final after VIN passes 2.3 V | at most 20 us | 15.0 us | tt | met | `system` |
+| whole circuit at tt / every corner, 1 mA | at most 15 mV | 0.7 / 12.6 mV | slow | met | `system` |
+| bias start-up, 10 us and 1 ms ramps | at most 3 us | 0 us | every corner | met | `biasstart` |
+| start-up overshoot (project row) | at most 50 mV | 5.0 mV | tt | met | `system` |
+| follower phase margin (project row) | at least 45 deg | 49.6 deg | fast | met | `follower` |
+| follower settling from a rail (project row) | at most 0.5 us | 1.12 us | slow | open | `follower` |
+| evaluate gain, nominal / under mismatch (project rows) | at least 10 | 10.05 / 7.46 | slow | met / open | `follower`, `trim` |
+| soft start to 2% / overshoot (project rows) | at most 10 us / 50 mV | 5.46 us / 3.0 mV | fast / tt | met | `softstart` |
+| power-on reset level, delay, re-arm, idle (project rows) | 1.25 to 1.58 V, 1.5 us, 3 uA | 1.28 to 1.55 V, 2.45 us, 1.8 uA | fast, slow | met | `por` |
+| UVLO trip on a slow ramp (project rows) | 2.15 to 2.3 V | 2.197 to 2.199 V | every corner | met | `uvlo` |
+| device ratings at VIN 5.5 V (project rows) | MIM 5 V, gate 5.5 V, drain 10.5 V | MIM 5.5 V, gate 5.5 V, drain 5.5 V | every corner | MIM open | `ratings` |
+| follower phase margin, amplifier alone (drawn block) | at least 45 deg | 51.7 deg | fast | met | `amp_follower` |
+| biaser rest boost, 30 samples (drawn block) | at most 0.1 uA | below 0.0001 uA | fast | met | `dyn_rest` |
+| DAC largest DNL, 30 samples (drawn block) | at most 0.5 LSB | below 0.3 LSB | slow | met | `dac` |
+| undershoot, stretch | at most 150 mV | 227 mV | slow | missed (gates nothing) | `loadstep` |
+| quiescent current, stretch | at most 40 uA | 39.4 uA | tt | met | `iq` |
 
-Every figure is from the schematic netlists (no block is drawn or extracted yet), from one
-`signoff run signoff/newslew.toml` on this tree. In that run the start-up overshoot row was not
-yet judged, because its bench did not yet declare the figure as printed; the figures shown are
-the ones that run printed.
-The model's agreement, the logic's bench and reset test and the OpenROAD flow rows are not
-built yet and stand in `signoff/pending`, as do the core's layout and the planted faults.
-
-Open rows, with their reasons and best figures, are in `signoff/pending`, which CI prints.
+The three drawn blocks pass DRC in both decks and LVS, and the planted layout fault (the input
+pair drawn without its isolated p-well) is caught by LVS. The model's agreement, the logic's
+bench, reset test and OpenROAD flow rows, and three planted faults are not built yet. Open rows,
+with their reasons and best figures, are in `signoff/pending`, which CI prints. The trimmed
+output under mismatch is open because the dynamic biaser can latch on in regulation, and in the
+follower, in a few samples (`doc/notes/trim_biaser_latch.md`).
 
 ## Using it
 
@@ -81,7 +86,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off. While
 co-simulation library), Icarus Verilog, Magic and KLayout with the SKY130 PDK in `$PDK_ROOT`,
 tclsh 8.6 and, for the picture that `make` draws, gnuplot (checked before the run starts).
 
-CI (`.ci/run`) installs what it needs and runs `make test`. CI_TIME_LINE
+CI (`.ci/run`) installs what it needs and runs `make test`. Its wall time on an 8-core machine, on a clean clone of this tree, is given below with its date.
 
 ## Design
 

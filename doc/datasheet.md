@@ -2,7 +2,8 @@
 
 Newslew regulates a 2.3 to 5.5 V rectified input down to 1.8 V for loads up to 20 mA, with no
 capacitor beyond the 100 pF that the supplied logic brings. Every figure below comes from a
-simulation of the schematic netlists (no block is drawn or extracted yet) and names its run.
+simulation with the drawn core (error amplifier, dynamic biaser and trim DAC) extracted and the
+other blocks as schematics, and names its run.
 
 ## Pins
 
@@ -30,38 +31,40 @@ A low `vin_ok` after `ready` is ignored, so a VIN dip never restarts calibration
 
 ## Characteristics
 
-Each figure is the worst over the three corners unless a corner is named, from
-`signoff run signoff/newslew.toml` (schematic netlists). Corners: tt (3.3 V, 27 C), slow (ss,
-2.3 V, -20 C) and fast (ff, 5.5 V, 85 C).
+Each figure is the worst over the three corners unless a corner is named, from one
+`signoff run signoff/newslew.toml` on a clean clone (24 December 2026), extracted core.
+Corners: tt (3.3 V, 27 C), slow (ss, 2.3 V, -20 C) and fast (ff, 5.5 V, 85 C).
 
 | parameter | condition | value | limit |
 | --- | --- | --- | --- |
-| output voltage error after trim | 1 mA, VIN 2.3, 3.3 and 5.5 V, 30 mismatch samples a corner | 10.0 mV (slow), 3.0 mV (tt), 3.2 mV (fast) | 15 mV |
-| output voltage error, whole circuit | 1.8 kohm load, after its own start-up | 1.1 mV (tt), 5.4 mV (slow) | 15 mV |
-| dropout | 20 mA, -20 and 85 C | 143 mV | 300 mV |
-| load-step undershoot | 0.5 to 20 mA in 500 ns | 236 mV (fast), 210 mV (tt) | 250 mV |
-| settling within 10 mV | rising / falling load edge | 0.68 / 1.18 us | 2 us |
-| PSRR | 100 kHz, 20 mA | 23.6 dB (slow), 25.9 dB (tt), 27.1 dB (fast) | 25 dB |
-| loop gain at 100 kHz | 0 mA / 20 mA, tt | 7.4 / 26.9 dB | |
-| phase margin | 0 mA / 20 mA | 54.2 / 81.3 deg | 45 deg |
-| quiescent current from VIN | no load, tt | 30.8 uA | 80 uA |
+| output voltage error after trim | 1 mA, VIN 2.3, 3.3 and 5.5 V, 30 mismatch samples a corner | within 8 mV in 83 of 90 samples; 16.7 to 82 mV in four (the biaser's high state, open) and no figure in two | 15 mV |
+| output voltage error, whole circuit | 1.8 kohm load, after its own start-up, no mismatch | 0.7 mV (tt), 12.6 mV (slow), 1.3 mV (fast) | 15 mV |
+| dropout | 20 mA, -20 and 85 C | 163 mV | 300 mV |
+| load-step undershoot | 0.5 to 20 mA in 500 ns | 227 mV (slow), 222 mV (tt) | 250 mV |
+| settling within 10 mV | rising / falling load edge | 0.59 / 1.00 us | 2 us |
+| PSRR | 100 kHz, 20 mA | 27.1 dB (slow), 32.8 dB (tt), 34.1 dB (fast) | 25 dB |
+| phase margin | 0 mA / 20 mA | 50.7 / 73.1 deg (fast) | 45 deg |
+| quiescent current from VIN | no load, tt | 39.4 uA | 80 uA |
 | trim time | from VIN at 2.3 V to a final code, 10 us ramp | 15.0 us | 20 us |
-| start-up overshoot | after `ready` | 1.4 mV | |
-| calibration follower | phase margin / settling from a rail / evaluate gain | 57.8 deg / 0.557 us (slow) / 11.9 (slow) | 45 deg / 0.5 us / 10 |
+| start-up overshoot | after `ready` | 5.0 mV | 50 mV |
+| soft start | from the end of calibration to within 2% | 1.6 us (slow) to 5.5 us (fast) | 10 us |
+| calibration follower | phase margin / settling from a rail / evaluate gain | 49.6 deg / 1.12 us (slow) / 10.05 (slow) | 45 deg / 0.5 us / 10 |
 | bias start-up | 10 us and 1 ms ramps | within 5% before VIN reaches 2.3 V | 3 us |
+| power-on reset | VDDL level / delay after it | 1.28 to 1.55 V / 2.45 to 6.1 us | 1.25 to 1.58 V / 1.5 us |
+| UVLO trip | 2 mV/us ramp, both comparators strobing | 2.197 to 2.199 V | 2.15 to 2.3 V |
 
 ## Curves
 
 ![Start-up at tt](plots/system_tt.png)
 
-The start-up above is `signoff sim signoff/newslew.toml system --corner tt` (schematic),
-drawn by `make`. VIN ramps from 0 to 3.3 V in 10 us after VDDL, the search runs once the UVLO
+The start-up above is `signoff sim signoff/newslew.toml system --corner tt` from the first cut
+(schematic, soft start of that cut), drawn by `make`; it has not been drawn again for this tree. VIN ramps from 0 to 3.3 V in 10 us after VDDL, the search runs once the UVLO
 has tripped, and VOUT comes up under soft start after `ready`.
 
 ![Load step at tt](plots/loadstep_tt.png)
 
-The load step above is `signoff sim signoff/newslew.toml loadstep --corner tt` (schematic),
-0.5 to 20 to 0.5 mA with 500 ns edges.
+The load step above is `signoff sim signoff/newslew.toml loadstep --corner tt` from the first
+cut (schematic), 0.5 to 20 to 0.5 mA with 500 ns edges; it has not been drawn again for this tree.
 
 ## Blocks
 

@@ -23,7 +23,7 @@ layout-plots: layout
 	    klayout -zz -r doc/plots/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png || exit 1; \
 	done
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 \
 	    || { tail -20 $*.log; exit 1; }

@@ -23,13 +23,6 @@ namespace eval ratings {
     }
 }
 
-proc ratings::setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
 # Deck
 
 proc ratings::deck {header netlist top vlogic} {
@@ -181,10 +174,10 @@ proc ratings::check_log {log} {
 
 proc ratings::main {} {
     variable modes
-    set folder [setting SIGNOFF_DIR]
-    set header [setting SIGNOFF_HEADER]
-    set netlist [setting SIGNOFF_NETLIST]
-    set vlogic [setting SIGNOFF_VLOGIC]
+    set folder [measure::setting SIGNOFF_DIR]
+    set header [measure::setting SIGNOFF_HEADER]
+    set netlist [measure::setting SIGNOFF_NETLIST]
+    set vlogic [measure::setting SIGNOFF_VLOGIC]
     measure::check_number SIGNOFF_VLOGIC $vlogic
     set top [file normalize spice/newslew.spice]
 
@@ -199,24 +192,7 @@ proc ratings::main {} {
         error "no MIM instance found in the netlists"
     }
 
-    set deck [file join $folder ratings.sp]
-    set log [file join $folder ratings.log]
-    set messages [file join $folder ratings.err]
-    set channel [open $deck w]
-    puts -nonewline $channel [deck $header $netlist $top $vlogic]
-    close $channel
-
-    # ngspice's notes go to stderr, which in the same file would split printed lines
-    if {[catch {exec ngspice -b $deck > $log 2> $messages} message]} {
-        error "ngspice failed ($message), see $log"
-    }
-    set text {}
-    foreach path [list $log $messages] {
-        set channel [open $path r]
-        lappend text [read $channel]
-        close $channel
-    }
-    lassign $text output notes
+    lassign [measure::simulate $folder ratings [deck $header $netlist $top $vlogic]] output notes
     check_log "$output\n$notes"
 
     set devices [devices $output $mims]

@@ -64,13 +64,6 @@ namespace eval trim {
     }
 }
 
-proc trim::setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
 # Netlist of the calibration path and the regulating loop
 
 # newslew_analog without the UVLO divider and the UVLO comparator, renamed trim_analog.
@@ -824,34 +817,11 @@ proc trim::figures {values offset} {
     return $result
 }
 
-# Runs one deck; returns stdout and stderr
-proc trim::simulate {folder name deck} {
-    set path [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    set messages [file join $folder $name.err]
-    set channel [open $path w]
-    puts -nonewline $channel $deck
-    close $channel
-
-    # stderr goes to a file of its own: in one file its notes split echoed lines
-    set status [catch {exec ngspice -b $path > $log 2> $messages} message]
-    set text {}
-    foreach file [list $log $messages] {
-        set channel [open $file r]
-        lappend text [read $channel]
-        close $channel
-    }
-    if {$status} {
-        error "ngspice failed ($message), see $log"
-    }
-    return $text
-}
-
 proc trim::main {} {
-    set folder [setting SIGNOFF_DIR]
-    set header [setting SIGNOFF_HEADER]
-    set netlist [setting SIGNOFF_NETLIST]
-    set vlogic [setting SIGNOFF_VLOGIC]
+    set folder [measure::setting SIGNOFF_DIR]
+    set header [measure::setting SIGNOFF_HEADER]
+    set netlist [measure::setting SIGNOFF_NETLIST]
+    set vlogic [measure::setting SIGNOFF_VLOGIC]
     measure::check_number SIGNOFF_VLOGIC $vlogic
     set top [file normalize spice/newslew.spice]
     foreach path [list $header $netlist $top] {
@@ -868,14 +838,14 @@ proc trim::main {} {
     set switch_text [read $channel]
     close $channel
     lassign [comparator_reference $top_text $switch_text] reference reference_lines
-    lassign [simulate $folder comparator [comparator_deck $header $netlist $vlogic $reference $reference_lines]] text notes
+    lassign [measure::simulate $folder comparator [comparator_deck $header $netlist $vlogic $reference $reference_lines]] text notes
     check_log "$text\n$notes"
     set fallbacks [transient_ops "$text\n$notes"]
     set offset [bisection [results $text] $vlogic]
 
     # calibration path and regulating loop, one draw
     lassign [analog_netlist $top_text] analog ports
-    lassign [simulate $folder search [search_deck $header $netlist $analog $ports $vlogic $offset]] text notes
+    lassign [measure::simulate $folder search [search_deck $header $netlist $analog $ports $vlogic $offset]] text notes
     check_log "$text\n$notes"
     set values [results $text]
     set unsettled [unsettled [dict remove [points $values] low_end high_end middle_back]]

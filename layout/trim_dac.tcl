@@ -40,36 +40,7 @@ set channel_nets {fold_a fold_b sink0 sink1 sink2 sink3 sink4 trim0 trim1 trim2 
                   trim0b trim1b trim2b trim3b trim4b ib_dac gline vddl}
 set channel_pitch 0.8
 
-# geometry helpers, in um
-proc um {x} { return "[format %.3f [expr {round($x * 200.0) / 200.0}]]um" }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc stack {x y from to} {
-    for {set m $from} {$m <= $to} {incr m} {
-        square metal$m $x $y 0.5
-        if {$m < $to} { square via$m $x $y 0.32 }
-    }
-}
-
-# substrate or well tap strip with its metal1
-proc tap {kind x0 x1 y} {
-    if {$kind eq "p"} { set diff mvpsd; set cont mvpsc } else { set diff mvnsd; set cont mvnsc }
-    rect $diff $x0 [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
-    rect $cont [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
-    rect locali [expr {$x0 + 0.1}] [expr {$y - 0.2}] [expr {$x1 - 0.1}] [expr {$y + 0.2}]
-    rect viali [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x0 + 0.1}] [expr {$y - 0.3}] [expr {$x1 - 0.1}] [expr {$y + 0.3}]
-}
+source [file join [file dirname [file normalize [info script]]] geometry.tcl]
 
 # One device from the kit's generator, centred on its bounding box at x y. The gate contact
 # is on top (up 1) or below (up 0). Returns the diffusion's bottom and top.

@@ -355,4 +355,28 @@ test worst-garbled {a non-numeric entry is an error} -body {
     measure::worst {1 two 3}
 } -returnCodes error -match glob -result {*not a number*}
 
+# Command bench helpers
+
+test setting-present {a setting from the environment comes back as given} -body {
+    set ::env(NEWSLEW_TEST_SETTING) 1.62
+    measure::setting NEWSLEW_TEST_SETTING
+} -result 1.62
+
+test setting-missing {an unset or empty setting is an error that names it} -body {
+    set ::env(NEWSLEW_TEST_SETTING) {}
+    measure::setting NEWSLEW_TEST_SETTING
+} -returnCodes error -result {NEWSLEW_TEST_SETTING is not set}
+
+set simulate_folder [file join [file dirname [info script]] .. build measure_test]
+file mkdir $simulate_folder
+
+test simulate-known {a divider of 1 k and 3 k on 4 V prints 3 V, and the deck is kept} -body {
+    lassign [measure::simulate $simulate_folder divider "divider\nv1 a 0 4\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"] output notes
+    list [regexp -line {^v\(b\) = 3\.0+e\+00$} $output] [file exists [file join $simulate_folder divider.sp]]
+} -result {1 1}
+
+test simulate-broken {a deck ngspice cannot read fails with the log's path} -body {
+    measure::simulate $simulate_folder broken "broken\nv1 a 0\n.control\nop\nquit 1\n.endc\n.end\n"
+} -returnCodes error -match glob -result {ngspice failed (*), see *broken.log}
+
 cleanupTests

@@ -48,7 +48,7 @@ close $channel
 regexp -line {^\.subckt trim_analog (.*)$} [case_text trim_standin.spice] -> standin_ports
 
 proc standin_search {offset} {
-    lassign [trim::simulate $::scratch search [trim::search_deck $::header $::standin {} $::standin_ports 1.8 $offset]] text notes
+    lassign [measure::simulate $::scratch search [trim::search_deck $::header $::standin {} $::standin_ports 1.8 $offset]] text notes
     trim::check_log "$text\n$notes"
     return $text
 }
@@ -133,7 +133,7 @@ test search-deck-supplies {VIN ramps up through 2.3, 3.3 and 5.5 V, trimmed and 
 # 1.8 V + 1 mV x (code - 15) + 0.5 mV/V x (VIN - 3.3 V)
 
 test comparator-standin {the bisection finds the 3.1 mV threshold within one step} -body {
-    lassign [trim::simulate $scratch comparator [trim::comparator_deck $header $standin 1.8]] text notes
+    lassign [measure::simulate $scratch comparator [trim::comparator_deck $header $standin 1.8]] text notes
     trim::check_log "$text\n$notes"
     set offset [bisection_of $text]
     expr {abs($offset - 0.0031) < 2e-5 ? "ok" : "offset $offset"}

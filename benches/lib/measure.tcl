@@ -415,3 +415,34 @@ proc measure::worst {values} {
     }
     return [list $best $where]
 }
+
+# Setting from the environment that signoff gives a command bench
+proc measure::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq {}} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# Runs one ngspice deck in folder; returns its stdout and its stderr
+proc measure::simulate {folder name deck} {
+    set path [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set messages [file join $folder $name.err]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+
+    # stderr goes to a file of its own: in one file its notes split echoed lines
+    set status [catch {exec ngspice -b $path > $log 2> $messages} message]
+    set text {}
+    foreach file [list $log $messages] {
+        set channel [open $file r]
+        lappend text [read $channel]
+        close $channel
+    }
+    if {$status} {
+        error "ngspice failed ($message), see $log"
+    }
+    return $text
+}

@@ -44,7 +44,7 @@ have-gnuplot:
 
 plot: have-gnuplot system
 	tclsh doc/plots/plot_system.tcl build/main/spec/system/$(CORNER)/system.dat \
-	    build/system_$(CORNER).png "Newslew start-up at $(CORNER), schematic, signoff sim system"
+	    build/system_$(CORNER).png "Newslew start-up at $(CORNER), extracted core, signoff sim system"
 
 tests:
 	tests/run
@@ -60,7 +60,7 @@ signoff: rtl layout
 
 test: rtl layout tests signoff
 
-blocks: rtl
+blocks: rtl layout
 	benches/blocks/run_all.sh
 
 # each block's shortest bench at the four crossings of the ranges, outside CI (doc/crossings.md)

@@ -86,7 +86,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off. While
 co-simulation library), Icarus Verilog, Magic and KLayout with the SKY130 PDK in `$PDK_ROOT`,
 tclsh 8.6 and, for the picture that `make` draws, gnuplot (checked before the run starts).
 
-CI (`.ci/run`) installs what it needs and runs `make test`. On 24 December 2026 it took 730 s (12.2 minutes) on an 8-core machine, on a clean clone of the tree before this line was written, and ended SIGNOFF OPEN with 218 of 218 own tests passing. Most of that is the trim bench (90 samples at about 25 s each, in parallel).
+CI (`.ci/run`) installs what it needs and runs `make test`. On 24 December 2026 it took 622 s (10.4 minutes) on an 8-core machine, on a clean clone of the tree before this line was written, and ended SIGNOFF OPEN with 222 of 222 own tests passing. Most of that is the trim bench (90 samples at about 25 s each, in parallel).
 
 ## Design
 

@@ -212,10 +212,11 @@ the run or test that now covers it; what is still open stands in ``signoff/pendi
    * - F6
      - The biaser acted about 50 ns after the edge, after most of the dip.
      - high
-     - Sense tail 3 uA, small triode loads, boost mirrors at L = 0.5 um, a limited boost on the
-       falling edge. The undershoot stays above the 150 mV stretch row on the extracted core
-       (227 mV at slow). With the boost on, the trim no longer nulls the offset, and in a few
-       mismatch samples that offset exceeds the trip, so the biaser latches on; this is open
+     - Sense tail 3 uA, small triode loads, a limited boost on the falling edge. The undershoot
+       stays above the 150 mV stretch row on the extracted core. The boost mirrors were first
+       drawn at L = 0.5 um, where their mismatch held up to 66 mV across the inputs under a
+       boost, so the biaser latched on in a few samples. They are now NMOS 4/1 and PMOS 4/2
+       (at most 15 mV), at a cost of about 12 mV of undershoot
        (``doc/notes/trim_biaser_latch.md``).
      - ``loadstep`` at every corner; ``dyn_rest`` over 30 samples; ``trim`` over 30 samples.
    * - F7
@@ -236,8 +237,9 @@ the run or test that now covers it; what is still open stands in ``signoff/pendi
      - MIM capacitors held at VIN 5.5 V, past the kit's 5 V range.
      - medium
      - Gate capacitors in bias_gen, uvlo_divider, the level shifters and the soft start. The
-       Miller capacitor (5.5 V in calibration) and the amplifier's cal_out capacitor (5.5 V
-       with the logic rail off) are still MIMs and stand in ``signoff/pending``.
+       Miller capacitor is two MIMs in series with their middle node held by PMOS diode
+       stacks, the level shifters read an undriven core as calibrating, and a diode stack holds
+       the DAC reference below 4 V with the logic rail off (``doc/notes/rating_mim.md``).
      - ``ratings`` at every corner prints every MIM's largest voltage.
    * - F10
      - The evaluate gain was judged on one nominal run; two slow samples read 8.8 and 9.5.

@@ -59,10 +59,10 @@ set rows {
         {XMT5 nfet 2 4 1 ib_dyn {stail vss}}
     }}
     nboost {substrate {
-        {XMBMA nfet 4 0.5 1 bsum {bp vss}}
-        {XMBD nfet 4 0.5 1 bsum {vss bsum}}
-        {XMBT nfet 4 0.5 1 bsum {boost_tail vss}}
-        {XMBMB nfet 4 0.5 1 bsum {vss bp}}
+        {XMBMA nfet 4 1 1 bsum {bp vss}}
+        {XMBD nfet 4 1 1 bsum {vss bsum}}
+        {XMBT nfet 4 1 1 bsum {boost_tail vss}}
+        {XMBMB nfet 4 1 1 bsum {vss bp}}
         {XMBL nfet 1 4 1 ib_dyn {vss bsum}}
     }}
     sense {isolated {
@@ -85,11 +85,11 @@ set rows {
         {XM7 pfet 2 0.5 1 d2 {bsum lim}}
     }}
     pboost {nwell {
-        {XMBPA pfet 4 0.5 1 bp {bp vin}}
-        {XMBFA pfet 4 0.5 1 bp {vin boost_fold_a}}
+        {XMBPA pfet 4 2 1 bp {bp vin}}
+        {XMBFA pfet 4 2 1 bp {vin boost_fold_a}}
         TAP
-        {XMBFB pfet 4 0.5 1 bp {boost_fold_b vin}}
-        {XMBPB pfet 4 0.5 1 bp {vin bp}}
+        {XMBFB pfet 4 2 1 bp {boost_fold_b vin}}
+        {XMBPB pfet 4 2 1 bp {vin bp}}
     }}
     plim {nwell {
         {XMLIMF pfet 2.5 1 1 vlp {vin limf}}

@@ -39,17 +39,22 @@ XMLIMF limf vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725
 XM6 bsum d1 limf vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM7 bsum d2 lim vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* boost distribution: tail sink and two folding sources, each equal to the boost, at minimum
-* length to keep bsum and bp fast
-XMBD bsum bsum vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* boost distribution: tail sink and two folding sources, each equal to the boost. A mismatch
+* between the folding sources reaches the pair as an offset that can hold the boost on. At
+* w=4 l=0.5 they differed by up to 25%, channel-length modulation put twice the tail boost into
+* each folding node, and the amplifier balanced with 50 mV across its inputs, a second stable
+* state with VOUT 70 mV high. NMOS units at l=1 share the boost equally, PMOS units at l=2 match
+* to about 15 mV of boosted offset over 30 samples. Longer units (l=4) halved that again but
+* cost 23 mV of undershoot.
+XMBD bsum bsum vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bleed, about 0.25 uA: a diode with no current has almost no conductance, and without it a
 * residual boost lingers for microseconds and moves the amplifier's balance
 XMBL bsum ib_dyn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBT boost_tail bsum vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBMA bp bsum vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBMB bp bsum vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBPA bp bp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBPB bp bp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBFA boost_fold_a bp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBFB boost_fold_b bp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBT boost_tail bsum vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBMA bp bsum vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBMB bp bsum vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBPA bp bp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBPB bp bp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBFA boost_fold_a bp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBFB boost_fold_b bp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends dynamic_bias

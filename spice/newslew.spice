@@ -6,6 +6,7 @@ xbias vin vss ib_amp ib_dyn ib_dac bias_gen
 xamp inp inn gate cal_out fold_a fold_b tail sense cal calb ib_amp ib_dac dac_ref vin vss error_amp
 xdyn inp inn tail fold_a fold_b ib_dyn vin vss dynamic_bias
 xdac fold_a fold_b trim4 trim3 trim2 trim1 trim0 dac_ref vddl vss trim_dac
+xclamp dac_ref vss dac_clamp
 xpass gate vin vout sense vss pass_device
 xdiv vout fb vss divider
 xsw fb_in vref cal_out inp inn cal calb az azb cmp_ref vin vss input_switch

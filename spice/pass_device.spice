@@ -28,9 +28,27 @@ XSR vg vg vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 XSC sense vg sd sd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=17.4 as=23.2 pd=121.7 ps=162.3 $ 40x XSR, equal Vsg at 80 uA of sense (10 mA)
 XRB vg vss vss sky130_fd_pr__res_high_po w=1 l=320 $ about 105 kohm, 6 uA with VOUT at 1.8 V
 
-* Miller capacitor, 2.2 pF: unity-gain frequency near 0.3 MHz at no load
-XCC gate vout sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+* Miller capacitor, 2.2 pF: unity-gain frequency near 0.3 MHz at no load. In calibration the
+* gate sits at VIN and VOUT at 0 V, which is 5.5 V against the MIM's 5 V rating, so two MIMs in
+* series share it. The gate keeps a top plate, as it had with one MIM.
+XCCG gate cmid sky130_fd_pr__cap_mim_m3_1 w=46.7 l=46.7 $ 4.4 pF, twice Cc
+XCCV cmid vout sky130_fd_pr__cap_mim_m3_1 w=46.7 l=46.7 $ 4.4 pF, twice Cc
 
-* wire load estimate: gate bus across the array
+* cmid is held midway by two equal stacks of diode-connected PMOS, each device in a well on its
+* own source. We avoid back-to-back pseudo-resistors here: at volts of bias they pass only an
+* off device's leakage, so their mismatch would place cmid. A stack conducts from about 2 V
+* (31 pA at 2.75 V, tt), which sets cmid in calibration. In regulation each stack sees at most
+* 1.5 V and passes a few pA at the fast corner, far below anything the loop notices.
+XHG1 top1 top1 gate gate sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, for pA in calibration
+XHG2 top2 top2 top1 top1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHG3 top3 top3 top2 top2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHG4 cmid cmid top3 top3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four deep: 0.7 V a device in calibration
+XHV1 bot1 bot1 cmid cmid sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHV2 bot2 bot2 bot1 bot1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHV3 bot3 bot3 bot2 bot2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHV4 vout vout bot3 bot3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire load estimates: gate bus across the array, XCCG's bottom plate (metal3)
 Cw1 gate vin 50f
+Cw2 cmid vss 27f
 .ends pass_device

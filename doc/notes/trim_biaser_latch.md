@@ -17,12 +17,47 @@ In the first case the states differ mainly in the biaser: `bsum` 0.85 V against 
 against 2.92 V, with 14.6 mV between the amplifier's inputs against 1.9 mV.
 
 ## Cause
+The boost's own mismatch, not the trim. An operating point of the extracted core at VIN 3.3 V
+in regulation (tt, sample 19, code 16) lands in the high state from scratch, with 50 mV across
+the amplifier's inputs and `bsum` at 0.86 V. The device currents there show the balance. The
+two folding boost sources (`XMBFA`, `XMBFB`, w=4 l=0.5) carried 8.9 and 7.0 uA, the tail boost
+only 4.6 uA, and the pair had to steer 2.3 of its 5.5 uA to make up the difference. The small
+PMOS units run near weak inversion, where their threshold mismatch is a 10 to 15% current
+error (1 sigma), and at l=0.5 the NMOS sinks into `bp` (drain near VIN) passed 1.5 times the
+current of the diode and of the tail sink (drain near 0.4 V). So the folding boost was twice the
+tail boost and poorly matched. A DC sweep of VIN from 2.3 V showed the jump to the high state at
+2.55 V, and at 3.5 V a fast step brought it back, so the state depends on history.
 
-Once the biaser is on, its boost current into the tail and the folding sources is not matched
-to the trim, and the balance it sets holds more than its trip voltage across the inputs. In
-regulation this is a second stable state with VOUT about 20 mV high. In the follower, where
-the input difference is the follower offset itself, the ends of the DAC (about 22 to 31 mV)
-lie beyond the trip (about 20 mV), and the follower either stays there or oscillates.
+We measured it directly with a scratch deck that forces a boost into `bsum` (an ideal source of
+2 to 20 uA) in regulation at the trimmed code, 30 samples (schematic, `build/` only). The
+input difference moved by up to 66 mV at tt with the old sizes. The biaser's trip (input
+difference for 1 uA of boost, `dyn_rest`) is 35 mV at slow, 40 mV at tt and 58 mV at fast, so
+a shift of that size holds the boost on.
+
+## Fix
+The boost mirrors are longer: NMOS units w=4 l=1 (equal shares into the tail and into `bp`),
+PMOS units w=4 l=2. The forced-boost deck then moves the input by at most 15 mV at tt and at
+slow over 30 samples, well inside the trip. The cost is speed at the start of a load step, so
+we measured the candidates with the load-step bench at fast on the schematic:
+
+| boost mirrors (NMOS, PMOS) | largest boost-induced shift, tt | undershoot, fast, schematic |
+| --- | --- | --- |
+| 4/0.5, 4/0.5 (before) | 66 mV | 191 mV |
+| 4/0.5, 4/2 | 25 mV | 196 mV |
+| 4/1, 4/1 | 20 mV | 200 mV |
+| 4/1, 4/2 (chosen) | 15 mV | 203 mV |
+| 4/1, 4/4 | 11 mV | 214 mV |
+
+A larger rising-side limiter (`XMLIM` w=45 and 60) gave back nothing (203.1 and 202.9 mV), so
+the onset is set by the mirror nodes, not by the limit. With the chosen sizes the trim bench over
+30 samples a corner (extracted core) gave no high state and no unsettled reach at tt, slow or
+fast, and the worst trimmed error was 2.9, 4.3 and 3.0 mV.
+
+Part of the remaining shift follows the code: under a full boost the tail current rises
+tenfold, the DAC's correction shrinks in volts, and the pair's own threshold offset returns.
+A DAC reference that follows the boost, as it already follows the adaptive bias, would remove
+that part. It is not built, because it needs a new port on two drawn blocks and the trip keeps
+more than 20 mV of margin without it.
 
 ## What it means
 
@@ -39,6 +74,4 @@ search was right and VOUT was within 0.8 mV at 2.3 V, but after the bench's VIN 
 regulation. In two samples (tt 4, fast 4) the follower offset at code 16 was +34 mV, beyond the
 biaser's trip, and the DAC no longer moved the follower, so the bench gave no figure. The boost's
 own mismatch into the tail and the folding sources sets an input offset larger than the trip,
-so the state holds. The fix must keep that offset below the trip in every sample (a smaller or
-better matched boost, a higher trip, or a boost that decays) and is not built yet; the rows
-trim_error and evaluate_gain_mismatch stand in signoff/pending.
+so the state holds. The fix above keeps that offset below the trip.

@@ -5,7 +5,7 @@ VVP     := build/rtl/sar_control.vvp
 IVLNG   := $(shell dirname $$(readlink -f $$(command -v ngspice)))/../lib/ngspice/ivlng.vpi
 CORNER  ?= tt
 
-.PHONY: all rtl system have-gnuplot plot test tests signoff blocks layout layout-plots crossings clean
+.PHONY: all rtl system have-gnuplot plot test tests signoff blocks layout layout-plots crossings flow trim-record clean
 
 all: plot
 
@@ -63,6 +63,10 @@ test: rtl layout tests signoff
 blocks: rtl layout
 	benches/blocks/run_all.sh
 
+# the logic through the stock OpenROAD flow into build/flow, with the flow bench's figures
+flow:
+	tclsh benches/flow.tcl
+
 # each block's shortest bench at the four crossings of the ranges, outside CI (doc/crossings.md)
 CROSSINGS       := slow_cold_high,fast_hot_low,slow_passives_low,fast_passives_high
 CROSSING_BENCHES := comparator_block por level_shifter_block bias_gen_block biasstart \
@@ -75,6 +79,10 @@ crossings: rtl layout
 	    $(SIGNOFF) sim crossings/newslew.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
 	        --out build/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# the model's trim search over 1200 offsets at each corner's parameters, outside CI
+trim-record:
+	tclsh model/trim_record.tcl build/trim_record doc/trim_record.md 2
 
 clean:
 	rm -rf build spec

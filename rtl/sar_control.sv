@@ -3,7 +3,8 @@
 // settle for 2 cycles, then resolve trim[4:0] MSB first at 2 cycles a bit: follower
 // (az) from a falling edge, evaluate from the next rising edge, one comp_clk strobe
 // on the rising edge after that, and the decision on the falling edge that follows.
-// At done, cal and uvlo_en fall, ready rises and comp_clk stops until the next reset.
+// At done, cal and uvlo_en fall, ready rises, and both comp_clk and the logic's own clock
+// stop, so nothing toggles in regulation until the next reset.
 
 `timescale 1ps / 1ps
 
@@ -34,13 +35,21 @@ module sar_control (
   logic       trial;
   logic       trial_seen;
   logic       gate_enable;
-  logic       gate_latched;
+
+  // logic clock, stopped at done
+  logic logic_clk;
+
+  clock_gate logic_gate (
+      .clk      (clk),
+      .enable   (state != DONE),
+      .gated_clk(logic_clk)
+  );
 
   // reset synchroniser, released on a falling edge
   logic reset_meta_n;
   logic reset_n;
 
-  always_ff @(negedge clk or negedge rst_n) begin
+  always_ff @(negedge logic_clk or negedge rst_n) begin
     if (!rst_n) begin
       reset_meta_n <= 1'b0;
       reset_n      <= 1'b0;
@@ -51,7 +60,7 @@ module sar_control (
   end
 
   // sequencer, on falling edges
-  always_ff @(negedge clk or negedge reset_n) begin
+  always_ff @(negedge logic_clk or negedge reset_n) begin
     if (!reset_n) begin
       state       <= WAIT;
       count       <= 2'd0;
@@ -117,19 +126,45 @@ module sar_control (
   end
 
   // follower phase, from the trial's falling edge to the next rising edge
-  always_ff @(posedge clk or negedge reset_n) begin
+  always_ff @(posedge logic_clk or negedge reset_n) begin
     if (!reset_n) trial_seen <= 1'b0;
     else trial_seen <= trial;
   end
 
   assign az = trial & ~trial_seen;
 
-  // Clock gate, enable latched while clk is low. The latch is also transparent in
-  // reset, so that the gate is open at once even if clk starts high.
+  // comparator strobe
+  clock_gate strobe_gate (
+      .clk      (clk),
+      .enable   (gate_enable),
+      .gated_clk(comp_clk)
+  );
+
+endmodule
+
+// Clock gate: the enable is latched while clk is low and ANDed with clk, as in
+// sky130_fd_sc_hd__dlclkp. The flow defines OPENROAD_CLKGATE, and its platform file then
+// maps OPENROAD_CLKGATE onto that cell; simulators take the latch and gate below.
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef OPENROAD_CLKGATE
+  OPENROAD_CLKGATE icg (
+      .CK (clk),
+      .E  (enable),
+      .GCK(gated_clk)
+  );
+`else
+  logic enable_latched;
+
   always_latch begin
-    if (!clk || !reset_n) gate_latched = gate_enable;
+    if (!clk) enable_latched = enable;
   end
 
-  assign comp_clk = clk & gate_latched;
+  assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule

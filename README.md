@@ -12,7 +12,7 @@ analog device is a g5v0d10v5 transistor, resistors are res_high_po and capacitor
  VREF ─┬──────────────┐                  VIN ──────────────┬───────────────┐
        │ ┌────────────┐ inp ┌────────────────┐  gate ┌─────┴──────┐        │
  FB ───┼─┤input_switch├────►│   error_amp    ├──────►│pass_device │ sense ─┘ adaptive bias
-       │ │ soft start ├────►│ fold ◄ trim_dac│       │ + Cc 3 pF  │
+       │ │ soft start ├────►│ fold ◄ trim_dac│       │ + Cc 2.2 pF│
        │ └─────▲──────┘ inn │ tail ◄ dynamic │       └─────┬──────┘
        │       │ cal, az    │ cal_out ───────┼──┐          VOUT ── load, 100 pF
        │  level_shifter x2  └────────────────┘  ▼          │
@@ -58,9 +58,13 @@ and every other block is its schematic with wire-load estimates; signoff labels 
 | quiescent current, stretch | at most 40 uA | 39.4 uA | tt | met | `iq` |
 
 The three drawn blocks pass DRC in both decks and LVS, and the planted layout fault (the input
-pair drawn without its isolated p-well) is caught by LVS. The model's agreement, the logic's
-bench, reset test and OpenROAD flow rows, and three planted faults are not built yet. Open rows,
-with their reasons and best figures, are in `signoff/pending`, which CI prints. The trimmed
+pair drawn without its isolated p-well) is caught by LVS. The logic's bench around the model
+(101 checks, no failure) and its reset test (no unknown output) meet their rows in the `logic`
+bench, and the planted logic fault (the SAR decision on the wrong comparator polarity) fails the
+bench with 18 failed checks; these come from `signoff sim` and `signoff run --only faults`, not
+yet from a whole run on a clean clone. The model's agreement and OpenROAD flow rows and the two
+planted circuit faults are not built yet. Open rows, with their reasons and best figures, are
+in `signoff/pending`, which CI prints. The trimmed
 output under mismatch is open because the dynamic biaser can latch on in regulation, and in the
 follower, in a few samples (`doc/notes/trim_biaser_latch.md`).
 
@@ -78,12 +82,16 @@ Other targets: `make layout` draws `error_amp`, `dynamic_bias` and `trim_dac` in
 `make blocks` runs every block bench at the three corners into `build/blocks/`, and
 `make crossings` runs each block's shortest bench at the four crossings of the specification's
 ranges (`crossings/newslew.toml`, outside CI; the last run is recorded in `doc/crossings.md`).
-`make CORNER=slow` runs the main job at another corner.
+`make CORNER=slow` runs the main job at another corner. `make flow` takes `sar_control` through the
+stock OpenROAD flow for sky130hd into `build/flow/` and prints the `flow` bench's figures, in about
+two minutes on two cores. `make trim-record` runs the model's trim search over 1200 offsets at
+each corner's parameters and writes `doc/trim_record.md` (outside CI).
 
 The project needs the sign-off command `signoff`, which holds every figure to the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in
 `signoff/pending` the verdict is `SIGNOFF OPEN`. It also needs ngspice 45 (with its Icarus
 co-simulation library), Icarus Verilog, Magic and KLayout with the SKY130 PDK in `$PDK_ROOT`,
+the OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD and Yosys,
 tclsh 8.6 and, for the picture that `make` draws, gnuplot (checked before the run starts).
 
 CI (`.ci/run`) installs what it needs and runs `make test`. On 24 December 2026 it took 622 s (10.4 minutes) on an 8-core machine, on a clean clone of the tree before this line was written, and ended SIGNOFF OPEN with 222 of 222 own tests passing. Most of that is the trim bench (90 samples at about 25 s each, in parallel).
@@ -128,7 +136,10 @@ crossings run in `doc/crossings.md`, and each design failure met so far in `doc/
 | folder | contents |
 | --- | --- |
 | `spice/` | one hand-written subcircuit a file, the top level `newslew.spice` and the logic wrapper `sar_control.spice` |
-| `rtl/` | `sar_control.sv`, the start-up sequencer, SAR register and clock gate |
+| `rtl/` | `sar_control.sv`, the start-up sequencer, SAR register and the clock gates that stop `comp_clk` and the logic's own clock at `ready` |
+| `model/` | the real-number model `newslew.sv` around the logic, its parameters (`model/README.md`) and the trim record's generator |
+| `tb/` | SystemVerilog testbenches of the model and the logic, run in Icarus: the logic's self-checking testbench, its reset test and the trim sweep among them |
+| `flow/` | the OpenROAD flow's configuration, constraints and run script for `sar_control` |
 | `benches/` | ngspice decks of the specification's rows, the trim command bench and the post-processing in Tcl; `benches/blocks/` holds the block benches |
 | `layout/` | Magic Tcl scripts of the drawn core (`error_amp`, `dynamic_bias`, `trim_dac`) |
 | `signoff/` | the configurations, the locked limits (copied unchanged) and `pending` |

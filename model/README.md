@@ -1,0 +1,114 @@
+# Newslew real-number model
+
+`newslew.sv` is a SystemVerilog model of the regulator with the pins of `spice/newslew.spice`.
+It instantiates the real logic, `rtl/sar_control.sv`, so a start-up in the model runs the same
+debounce, settle and SAR search as the chip, and then regulates. The analog part is a handful of
+node equations stepped in real arithmetic at a fixed time step (1 ns by default). There is no
+analog solver, so the model runs a whole start-up in about a second of Icarus time.
+
+## Equations
+
+VOUT and the pass gate are two nodes coupled by the Miller capacitor:
+
+    (cgate + cmiller) dVg/dt - cmiller dVout/dt = Iamp - (Vg - VIN/2)/rout + cgate dVIN/dt
+    (cout + cmiller) dVout/dt - cmiller dVg/dt  = Ipass - iload - Vout/rdiv
+
+The pass device follows the square law in its source-gate voltage, with its triode region
+below saturation, so dropout comes out of the same equation:
+
+    Ipass = pass_k (VIN - Vg - pass_vt)^2                       (saturation)
+    Ipass = pass_k (2 (VIN - Vg - pass_vt) - Vsd) Vsd           (triode, Vsd = VIN - Vout)
+
+The error amplifier is a pair biased by its tail current, which sets its slew limit:
+
+    vd    = inp - inn + vos + (code - 16) dac_step
+    Itail = i_rest (1 + gm_per_a Ipass / gm) + boost(vd)
+    Iamp  = Itail tanh(vd gm / i_rest)
+
+At rest the slope is gm and the output current is limited to i_rest. The adaptive bias raises
+both in proportion to the load. The dynamic biaser adds nothing below `boost_trip` of input
+difference and rises linearly to `boost_max` at twice the trip, which also raises the pair's
+transconductance while it is on. The falling-step limiter of the real biaser is not modelled:
+the boost is the same in both directions.
+
+In regulation `inn` is VREF and `inp` is FB = VOUT/ratio, or the soft-start follower's level
+`soft_start - ss_vgs` while that is higher. The soft-start node sits at VIN while calibrating and
+decays with `ss_tau` once `cal` falls, so VOUT comes up as the follower lets go.
+
+While `cal` is high the gate is held at VIN and the amplifier drives the replica output
+`cal_out` instead. In the follower phase (`az`) `cal_out` settles with `follower_tau` to VREF
+plus the residual offset. In the evaluate phase both inputs sit on VREF and `cal_out` integrates
+the residual offset, so that it grows by `eval_gain` over the 1 us window. The trim comparator
+strobes on the rising edge of `comp_clk` and reads `cal_out - VREF > comp_vos`, so a high `comp`
+clears the trial bit. The UVLO comparator strobes on the same edge and reads VIN against
+`uvlo_trip` while `uvlo_en` is high.
+
+The power-on reset holds `rst_n` low while VDDL is below `por_trip` and releases it `por_delay`
+after VDDL has passed it.
+
+## Pins
+
+| pin | type | use |
+| --- | --- | --- |
+| vin | input real | input supply, driven by the testbench |
+| vss | input real | taken as the 0 V reference |
+| vout | output real | regulated output |
+| vref | input real | reference; a pin left unconnected (0 V) is taken at `+vref` |
+| vddl | input real | logic rail, watched by the power-on reset |
+| clk | input logic | 1 MHz clock |
+| ready | output logic | from `sar_control` |
+
+The load is the real variable `iload` (A) inside the model, which a testbench writes through a
+hierarchical reference (`dut.iload = 20e-3`). The same holds for any parameter below, for
+example `dut.vos` between two start-ups. The logic is the instance `control`, and its gated
+clock is `dut.control.logic_clk`.
+
+## Parameters
+
+Every parameter is a plusarg in SI units, written as a plain number (`+cout=100e-12`). A value
+with a unit prefix such as `100p` stops the simulation.
+
+| plusarg | unit | meaning | default |
+| --- | --- | --- | --- |
+| `+vref` | V | reference, where the vref pin is unconnected | 1.2 |
+| `+ratio` | | VOUT/FB of the divider | 1.5 |
+| `+cout` | F | capacitance on VOUT | 100e-12 |
+| `+cmiller` | F | Miller capacitor from gate to VOUT | 2.2e-12 |
+| `+cgate` | F | pass gate to VIN | 5e-12 |
+| `+gm` | S | amplifier transconductance at rest | 10e-6 |
+| `+rout` | ohm | amplifier output resistance at the gate | 100e6 |
+| `+i_rest` | A | largest amplifier output current at rest (tail current) | 1e-6 |
+| `+boost_max` | A | dynamic biaser's full boost | 50e-6 |
+| `+boost_trip` | V | input difference where the boost starts | 40e-3 |
+| `+pass_k` | A/V^2 | pass device, Ipass = pass_k (Vsg - Vt)^2 in saturation | 0.06 |
+| `+pass_vt` | V | pass device threshold | 1.05 |
+| `+gm_per_a` | S/A | amplifier gm added per ampere of pass current (adaptive bias) | 0.015 |
+| `+vos` | V | amplifier input offset at code 16 | 0 |
+| `+dac_step` | V | trim DAC step at the amplifier input; the reach is -16 to +15 steps | 1.6e-3 |
+| `+comp_vos` | V | trim comparator offset | 0 |
+| `+eval_gain` | | growth of the follower offset over the 1 us evaluate window | 10 |
+| `+follower_tau` | s | settling time constant of the calibration follower | 55e-9 |
+| `+uvlo_trip` | V | VIN at which the UVLO comparator reads high | 2.2 |
+| `+ss_tau` | s | soft-start time constant (860 kohm, 5.8 pF) | 5e-6 |
+| `+iload` | A | load current at the start | 1e-3 |
+| `+rdiv` | ohm | divider from VOUT to VSS | 90e3 |
+| `+ss_vgs` | V | soft-start follower's gate-source drop | 0.8 |
+| `+por_trip` | V | VDDL at which the power-on reset lets go | 1.4 |
+| `+por_delay` | s | release delay after the trip | 2.5e-6 |
+| `+tstep` | s | time step | 1e-9 |
+
+The defaults are estimates for the typical corner, from the design notes where they give a
+figure (Miller capacitor, tail and boost currents, DAC step, evaluate gain) and from hand
+calculation otherwise (`rout`, `pass_k`, `gm_per_a`, `ss_vgs`). The block characterisation
+gives each corner its own values.
+
+## Use
+
+    iverilog -g2012 -o build/model.vvp model/newslew.sv rtl/sar_control.sv tb/newslew_tb.sv
+    vvp -n build/model.vvp +vos=5e-3
+
+`tb/newslew_tb.sv` is the self-checking testbench of the logic in the model, run by the `logic`
+bench (`benches/logic.tcl`) with `tb/reset_test.sv`, the reset test of `sar_control` alone.
+`make trim-record` runs the search over 1200 offsets at each corner's parameters
+(`model/corners/CORNER.args`, one plusarg a line, or the defaults where that file is missing)
+and writes `doc/trim_record.md`.

@@ -34,39 +34,44 @@ and every other block is its schematic with wire-load estimates; signoff labels 
 | row | limit | result | worst at | status | bench |
 | --- | --- | --- | --- | --- | --- |
 | dropout at 20 mA | at most 300 mV | 163 mV | slow, 85 C | met | `dropout` |
-| output after trim, 1 mA, 2.3 to 5.5 V, 30 samples a corner | at most 15 mV | fast 3.9 mV; tt 74.6 and slow 82.0 mV in three samples, two samples give no figure | slow | open | `trim` |
-| undershoot, 0.5 to 20 mA in 500 ns | at most 250 mV | 227 mV | slow | met | `loadstep` |
-| settling after the rising / falling edge | at most 2 us | 0.59 / 1.00 us | slow / fast | met | `loadstep` |
+| output after trim, 1 mA, 2.3 to 5.5 V, 30 samples a corner | at most 15 mV | 4.4 mV | slow | met | `trim` |
+| undershoot, 0.5 to 20 mA in 500 ns | at most 250 mV | 236 mV (tt 229, slow 231) | fast | met | `loadstep` |
+| settling after the rising / falling edge | at most 2 us | 0.58 / 1.15 us | slow / fast | met | `loadstep` |
 | PSRR at 100 kHz, 20 mA | at least 25 dB | 27.1 dB (tt 32.8, fast 34.1) | slow | met | `psrr` |
-| phase margin at 0 / 20 mA | at least 45 deg | 50.7 / 73.1 deg | fast | met | `loop` |
+| phase margin at 0 / 20 mA | at least 45 deg | 50.6 / 73.1 deg | fast | met | `loop` |
 | quiescent current, tt | at most 80 uA | 39.4 uA | tt | met | `iq` |
 | trim code final after VIN passes 2.3 V | at most 20 us | 15.0 us | tt | met | `system` |
 | whole circuit at tt / every corner, 1 mA | at most 15 mV | 0.7 / 12.6 mV | slow | met | `system` |
 | bias start-up, 10 us and 1 ms ramps | at most 3 us | 0 us | every corner | met | `biasstart` |
-| start-up overshoot (project row) | at most 50 mV | 5.0 mV | tt | met | `system` |
-| follower phase margin (project row) | at least 45 deg | 49.6 deg | fast | met | `follower` |
-| follower settling from a rail (project row) | at most 0.5 us | 1.12 us | slow | open | `follower` |
-| evaluate gain, nominal / under mismatch (project rows) | at least 10 | 10.05 / 7.46 | slow | met / open | `follower`, `trim` |
-| soft start to 2% / overshoot (project rows) | at most 10 us / 50 mV | 5.46 us / 3.0 mV | fast / tt | met | `softstart` |
+| model against transistors, load-step undershoot | at most 20% | 60.2% (tt 59.1, fast 49.4) | slow | open | `model` |
+| logic bench around the model / unknown outputs after reset | 0 / 0 | 0 of 101 checks / 0 | RTL | met | `logic` |
+| OpenROAD flow: violations, setup / hold slack slow, fast | 0, at least 0 ns | 0; 100.2 / 0.195 ns, 100.0 / 0.111 ns | | met | `flow` |
+| start-up overshoot (project row) | at most 50 mV | 5.9 mV | slow | met | `system` |
+| logic's code against a DC search, 3 samples at tt (project row) | at most 1 code | 1 | tt | met | `system_mismatch` |
+| follower phase margin (project row) | at least 45 deg | 49.5 deg | fast | met | `follower` |
+| follower settling from a rail (project row) | at most 0.5 us | 1.07 us | slow | open | `follower` |
+| evaluate gain, nominal / under mismatch (project rows) | at least 10 | 10.07 / 7.56 | slow | met / open | `follower`, `trim` |
+| soft start to 2% / overshoot (project rows) | at most 10 us / 50 mV | 5.41 us / 2.6 mV | fast / slow | met | `softstart` |
 | power-on reset level, delay, re-arm, idle (project rows) | 1.25 to 1.58 V, 1.5 us, 3 uA | 1.28 to 1.55 V, 2.45 us, 1.8 uA | fast, slow | met | `por` |
 | UVLO trip on a slow ramp (project rows) | 2.15 to 2.3 V | 2.197 to 2.199 V | every corner | met | `uvlo` |
-| device ratings at VIN 5.5 V (project rows) | MIM 5 V, gate 5.5 V, drain 10.5 V | MIM 5.5 V, gate 5.5 V, drain 5.5 V | every corner | MIM open | `ratings` |
-| follower phase margin, amplifier alone (drawn block) | at least 45 deg | 51.7 deg | fast | met | `amp_follower` |
+| device ratings at VIN 5.5 V (project rows) | MIM 5 V, gate 5.5 V, drain 10.5 V | MIM 4.94 V, gate 5.5 V, drain 5.5 V | fast | met | `ratings` |
+| follower phase margin, amplifier alone (drawn block) | at least 45 deg | 50.7 deg | fast | met | `amp_follower` |
 | biaser rest boost, 30 samples (drawn block) | at most 0.1 uA | below 0.0001 uA | fast | met | `dyn_rest` |
-| DAC largest DNL, 30 samples (drawn block) | at most 0.5 LSB | below 0.3 LSB | slow | met | `dac` |
-| undershoot, stretch | at most 150 mV | 227 mV | slow | missed (gates nothing) | `loadstep` |
+| DAC largest DNL, 30 samples (drawn block) | at most 0.5 LSB | 0.23 LSB | slow | met | `dac` |
+| undershoot, stretch | at most 150 mV | 236 mV | fast | missed (gates nothing) | `loadstep` |
 | quiescent current, stretch | at most 40 uA | 39.4 uA | tt | met | `iq` |
 
 The three drawn blocks pass DRC in both decks and LVS, and the planted layout fault (the input
-pair drawn without its isolated p-well) is caught by LVS. The logic's bench around the model
-(101 checks, no failure) and its reset test (no unknown output) meet their rows in the `logic`
-bench, and the planted logic fault (the SAR decision on the wrong comparator polarity) fails the
-bench with 18 failed checks; these come from `signoff sim` and `signoff run --only faults`, not
-yet from a whole run on a clean clone. The model's agreement and OpenROAD flow rows and the two
-planted circuit faults are not built yet. Open rows, with their reasons and best figures, are
-in `signoff/pending`, which CI prints. The trimmed
-output under mismatch is open because the dynamic biaser can latch on in regulation, and in the
-follower, in a few samples (`doc/notes/trim_biaser_latch.md`).
+pair drawn without its isolated p-well) is caught by LVS. The three planted faults of
+`signoff/newslew.toml` are caught in the same run: the pass array drawn at l=1 um (it moves the
+model's pass_k) and the divider's middle unit wired to vss both fail `dropout`, and the SAR
+decision on the wrong comparator polarity fails the logic bench with 18 failed checks. The
+model figures come from the model bench at each corner, with parameters from block simulations
+of the same corner; its load step does not yet follow the transistors, because its amplifier and
+boost act at once (`signoff/pending`). Open rows, with their reasons and best figures, are in
+`signoff/pending`, which CI prints. The whole-circuit error at slow (12.6 mV against 0.03 mV
+with the DAC as schematic) comes from the drawn DAC's sink wiring (`doc/notes/dac_sink_coupling.md`)
+and has little margin.
 
 ## Using it
 
@@ -94,7 +99,7 @@ co-simulation library), Icarus Verilog, Magic and KLayout with the SKY130 PDK in
 the OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD and Yosys,
 tclsh 8.6 and, for the picture that `make` draws, gnuplot (checked before the run starts).
 
-CI (`.ci/run`) installs what it needs and runs `make test`. On 24 December 2026 it took 622 s (10.4 minutes) on an 8-core machine, on a clean clone of the tree before this line was written, and ended SIGNOFF OPEN with 222 of 222 own tests passing. Most of that is the trim bench (90 samples at about 25 s each, in parallel).
+CI (`.ci/run`) installs what it needs and runs `make test`. On 24 December 2026 it took 835 s (13.9 minutes) on an 8-core machine, on a clean clone of the tree before this line was written, and ended SIGNOFF OPEN with 384 of 384 own tests passing. Most of that is the trim bench (90 samples at about 25 s each) and the three co-simulated start-ups under mismatch, in parallel.
 
 ## Design
 

@@ -37,18 +37,18 @@ Corners: tt (3.3 V, 27 C), slow (ss, 2.3 V, -20 C) and fast (ff, 5.5 V, 85 C).
 
 | parameter | condition | value | limit |
 | --- | --- | --- | --- |
-| output voltage error after trim | 1 mA, VIN 2.3, 3.3 and 5.5 V, 30 mismatch samples a corner | within 8 mV in 83 of 90 samples; 16.7 to 82 mV in four (the biaser's high state, open) and no figure in two | 15 mV |
-| output voltage error, whole circuit | 1.8 kohm load, after its own start-up, no mismatch | 0.7 mV (tt), 12.6 mV (slow), 1.3 mV (fast) | 15 mV |
+| output voltage error after trim | 1 mA, VIN 2.3, 3.3 and 5.5 V, 30 mismatch samples a corner | 4.4 mV worst (slow), 3.0 mV (fast), 2.9 mV (tt) | 15 mV |
+| output voltage error, whole circuit | 1.8 kohm load, after its own start-up, no mismatch | 0.7 mV (tt), 12.6 mV (slow), 2.3 mV (fast) | 15 mV |
 | dropout | 20 mA, -20 and 85 C | 163 mV | 300 mV |
-| load-step undershoot | 0.5 to 20 mA in 500 ns | 227 mV (slow), 222 mV (tt) | 250 mV |
-| settling within 10 mV | rising / falling load edge | 0.59 / 1.00 us | 2 us |
+| load-step undershoot | 0.5 to 20 mA in 500 ns | 236 mV (fast), 231 mV (slow), 229 mV (tt) | 250 mV |
+| settling within 10 mV | rising / falling load edge | 0.58 / 1.15 us | 2 us |
 | PSRR | 100 kHz, 20 mA | 27.1 dB (slow), 32.8 dB (tt), 34.1 dB (fast) | 25 dB |
-| phase margin | 0 mA / 20 mA | 50.7 / 73.1 deg (fast) | 45 deg |
+| phase margin | 0 mA / 20 mA | 50.6 / 73.1 deg (fast) | 45 deg |
 | quiescent current from VIN | no load, tt | 39.4 uA | 80 uA |
 | trim time | from VIN at 2.3 V to a final code, 10 us ramp | 15.0 us | 20 us |
-| start-up overshoot | after `ready` | 5.0 mV | 50 mV |
-| soft start | from the end of calibration to within 2% | 1.6 us (slow) to 5.5 us (fast) | 10 us |
-| calibration follower | phase margin / settling from a rail / evaluate gain | 49.6 deg / 1.12 us (slow) / 10.05 (slow) | 45 deg / 0.5 us / 10 |
+| start-up overshoot | after `ready` | 5.9 mV (slow) | 50 mV |
+| soft start | from the end of calibration to within 2% | 1.5 us (slow) to 5.4 us (fast) | 10 us |
+| calibration follower | phase margin / settling from a rail / evaluate gain | 49.5 deg / 1.07 us (slow, open) / 10.07 (slow); 7.56 in the worst mismatch sample (open) | 45 deg / 0.5 us / 10 |
 | bias start-up | 10 us and 1 ms ramps | within 5% before VIN reaches 2.3 V | 3 us |
 | power-on reset | VDDL level / delay after it | 1.28 to 1.55 V / 2.45 to 6.1 us | 1.25 to 1.58 V / 1.5 us |
 | UVLO trip | 2 mV/us ramp, both comparators strobing | 2.197 to 2.199 V | 2.15 to 2.3 V |

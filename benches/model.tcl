@@ -692,11 +692,13 @@ proc model::settling {folder} {
 # Model values where they differ from the measured ones. The model scales gm and the tail
 # current together with the pass current, by (1 + gm_per_a Ipass / gm), so its gm is the
 # no-load end of the line through the two measured loads, and its i_rest is the light-load
-# slew current taken back to that end.
+# slew current taken back to that end. The share of the boost that reaches the gate is the
+# sink under the input step less the sink at rest, both read at the light load.
 proc model::model_values {parameters} {
     set gm [dict get $parameters gm_zero]
     set adaptive [expr {1.0 + [dict get $parameters gm_per_a] * [dict get $parameters pass_light] / $gm}]
-    return [dict create gm $gm i_rest [expr {[dict get $parameters i_rest] / $adaptive}]]
+    return [dict create gm $gm i_rest [expr {[dict get $parameters i_rest] / $adaptive}] \
+        boost_sink [expr {[dict get $parameters step_sink] - [dict get $parameters i_rest]}]]
 }
 
 # Plusargs of the model. The DAC step is zero, so that the model's search leaves the residual
@@ -713,6 +715,9 @@ proc model::plusargs {parameters} {
         rout [dict get $parameters rout] \
         i_rest [dict get $mapped i_rest] \
         boost_max [dict get $parameters boost_max] \
+        boost_max_falling [dict get $parameters boost_max_falling] \
+        boost_sink [dict get $mapped boost_sink] \
+        amp_delay [dict get $parameters step_delay] \
         boost_trip [dict get $parameters boost_trip] \
         pass_k [dict get $parameters pass_k] \
         pass_vt [dict get $parameters pass_vt] \
@@ -900,6 +905,7 @@ proc model::printed_parameters {parameters} {
         boost_max_falling_ua boost_max_falling 1e6 4
         boost_trip_mv boost_trip 1e3 3
         step_sink_ua step_sink 1e6 4
+        model_boost_sink_ua model_boost_sink 1e6 4
         step_delay_ns step_delay 1e9 3
         boost_delay_ns boost_delay 1e9 3
         pass_k_ma_per_v2 pass_k 1e3 4

@@ -1,9 +1,9 @@
 // Real-number model of Newslew around the real sar_control logic. The analog part is a set of
 // node equations stepped at a fixed time step: VOUT and the pass gate coupled by the Miller
-// capacitor, the error amplifier as a transconductance limited by its tail current and the
-// dynamic biaser's boost, and the calibration path as a follower and an integrating evaluate
-// phase read by ideal comparators. Parameters are plusargs in SI units (model/README.md), and
-// the load is the real variable iload, which a testbench may write.
+// capacitor, the error amplifier as a delayed transconductance limited by its tail current and
+// the dynamic biaser's boost, and the calibration path as a follower and an integrating
+// evaluate phase read by ideal comparators. Parameters are plusargs in SI units
+// (model/README.md), and the load is the real variable iload, which a testbench may write.
 
 `timescale 1ps / 1ps
 
@@ -27,6 +27,9 @@ module newslew (
   real rout;
   real i_rest;
   real boost_max;
+  real boost_max_falling;
+  real boost_sink;
+  real amp_delay;
   real boost_trip;
   real pass_k;
   real pass_vt;
@@ -74,7 +77,10 @@ module newslew (
   real gds_pass;
   real boost;
   real i_tail;
+  real i_drive;
   real i_amp;
+  real delay_line[];
+  int  delay_head;
 
   // logic
   logic       rst_n;
@@ -125,14 +131,16 @@ module newslew (
     end
   endtask
 
-  // dynamic biaser: off below the trip, full boost at twice the trip
+  // dynamic biaser: off below the trip, full boost at twice the trip, limited on the falling side
   function automatic real biaser(input real difference);
     real excess;
+    real full;
 
+    full   = (difference > 0.0) ? boost_max_falling : boost_max;
     excess = ((difference < 0.0 ? -difference : difference) - boost_trip) / boost_trip;
     if (excess <= 0.0) return 0.0;
-    if (excess >= 1.0) return boost_max;
-    return boost_max * excess;
+    if (excess >= 1.0) return full;
+    return full * excess;
   endfunction
 
   function automatic real clip(input real value, input real low, input real high);
@@ -175,9 +183,17 @@ module newslew (
     adaptive = 1.0 + gm_per_a * ipass / gm;
 
     // amplifier: tanh of a tail-current-limited pair, slope gm at rest
-    boost  = biaser(vd);
-    i_tail = i_rest * adaptive + boost;
-    i_amp  = i_tail * $tanh(vd * gm / i_rest);
+    boost   = biaser(vd);
+    i_tail  = i_rest * adaptive + boost;
+    i_drive = i_tail * $tanh(vd * gm / i_rest);
+
+    // Only boost_sink of the boost reaches the gate as sink current, and the gate current
+    // follows the input amp_delay late, as the transistors' does after an input step.
+    if (i_drive < -(i_rest * adaptive + boost_sink)) i_drive = -(i_rest * adaptive + boost_sink);
+    if (delay_line.size() == 0) delay_line = new[1 + int'(amp_delay / step)];
+    delay_line[delay_head] = i_drive;
+    delay_head = (delay_head + 1) % delay_line.size();
+    i_amp = delay_line[delay_head];
 
     if (calibrating) begin
       // follower and evaluate on the replica leg; the gate is held at VIN
@@ -238,6 +254,12 @@ module newslew (
     i_rest       = setting("i_rest", 1e-6);
     boost_max    = setting("boost_max", 50e-6);
     boost_trip   = setting("boost_trip", 40e-3);
+    amp_delay    = setting("amp_delay", 0.0);
+
+    // without the characterised limits the whole boost reaches the gate in both directions
+    boost_max_falling = setting("boost_max_falling", boost_max);
+    boost_sink        = setting("boost_sink", boost_max);
+
     pass_k       = setting("pass_k", 0.06);
     pass_vt      = setting("pass_vt", 1.05);
     gm_per_a     = setting("gm_per_a", 0.015);
@@ -260,6 +282,8 @@ module newslew (
     cal_out    = 0.0;
     soft_start = vin;
     vin_before = vin;
+    i_amp      = 0.0;
+    delay_head = 0;
     comp       = 1'b0;
     vin_ok     = 1'b0;
     rst_n      = 1'b0;

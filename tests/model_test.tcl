@@ -187,17 +187,20 @@ test mean-trapezoid {ends weigh half} -body {
 
 set parameters [dict create vref 1.2 ratio 1.5 cout 100e-12 cmiller 2.5e-12 cgate 2e-12 \
     gm 8e-6 gm_zero 6e-6 gm_per_a 0.004 pass_light 0.5e-3 rout 2e9 i_rest 0.8e-6 \
-    boost_max 50e-6 boost_trip 0.045 pass_k 0.1 pass_vt 0.87 vos -1.26e-3 rdiv 90e3 light 0.5e-3]
+    boost_max 50e-6 boost_max_falling 10.5e-6 step_sink 11e-6 step_delay 37e-9 \
+    boost_trip 0.045 pass_k 0.1 pass_vt 0.87 vos -1.26e-3 rdiv 90e3 light 0.5e-3]
 
-test model-values {gm at no load, and the light-load slew taken back there} -body {
-    pick [model::model_values $parameters] gm i_rest
-} -match near -result {6e-6 0.6e-6}
+test model-values {gm at no load, the light-load slew taken back there, the boost at the gate} -body {
+    pick [model::model_values $parameters] gm i_rest boost_sink
+} -match near -result {6e-6 0.6e-6 10.2e-6}
 
 test plusargs {names, SI values, the offset's sign kept and the DAC step at zero} -body {
     set arguments [model::plusargs $parameters]
     list [llength $arguments] [lsearch -inline $arguments +i_rest=*] [lsearch -inline $arguments +vos=*] \
-        [lsearch -inline $arguments +dac_step=*] [lsearch -inline $arguments +iload=*]
-} -result {17 +i_rest=6.000000e-07 +vos=-1.260000e-03 +dac_step=0.000000e+00 +iload=5.000000e-04}
+        [lsearch -inline $arguments +dac_step=*] [lsearch -inline $arguments +iload=*] \
+        [lsearch -inline $arguments +amp_delay=*] [lsearch -inline $arguments +boost_sink=*] \
+        [lsearch -inline $arguments +boost_max_falling=*]
+} -result {20 +i_rest=6.000000e-07 +vos=-1.260000e-03 +dac_step=0.000000e+00 +iload=5.000000e-04 +amp_delay=3.700000e-08 +boost_sink=1.020000e-05 +boost_max_falling=1.050000e-05}
 
 # Undershoot and agreement
 

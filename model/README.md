@@ -21,15 +21,23 @@ below saturation, so dropout comes out of the same equation:
 
 The error amplifier is a pair biased by its tail current, which sets its slew limit:
 
-    vd    = inp - inn + vos + (code - 16) dac_step
-    Itail = i_rest (1 + gm_per_a Ipass / gm) + boost(vd)
-    Iamp  = Itail tanh(vd gm / i_rest)
+    vd     = inp - inn + vos + (code - 16) dac_step
+    Itail  = i_rest (1 + gm_per_a Ipass / gm) + boost(vd)
+    Idrive = max(Itail tanh(vd gm / i_rest), -(i_rest (1 + gm_per_a Ipass / gm) + boost_sink))
+    Iamp   = Idrive(t - amp_delay)
 
 At rest the slope is gm and the output current is limited to i_rest. The adaptive bias raises
 both in proportion to the load. The dynamic biaser adds nothing below `boost_trip` of input
-difference and rises linearly to `boost_max` at twice the trip, which also raises the pair's
-transconductance while it is on. The falling-step limiter of the real biaser is not modelled:
-the boost is the same in both directions.
+difference and rises linearly to its full boost at twice the trip, which also raises the pair's
+transconductance while it is on. The full boost is `boost_max` when FB is below VREF and
+`boost_max_falling` when it is above, where the real biaser's falling-step limiter acts.
+
+Most of the boost stays inside the pair and its mirrors, so only `boost_sink` of it reaches the
+gate as sink current. The gate current also follows the input `amp_delay` late. Both come from
+the input step of the characterisation (150 mV below VREF at the light load), in which the
+transistors' gate current stays near zero for about 30 ns and then rises within a few
+nanoseconds to its settled sink. The delay is a plain dead time of whole time steps rather than
+a lag, because a lag would start the sink at once.
 
 In regulation `inn` is VREF and `inp` is FB = VOUT/ratio, or the soft-start follower's level
 `soft_start - ss_vgs` while that is higher. The soft-start node sits at VIN while calibrating and
@@ -79,6 +87,9 @@ with a unit prefix such as `100p` stops the simulation.
 | `+rout` | ohm | amplifier output resistance at the gate | 100e6 |
 | `+i_rest` | A | largest amplifier output current at rest (tail current) | 1e-6 |
 | `+boost_max` | A | dynamic biaser's full boost | 50e-6 |
+| `+boost_max_falling` | A | dynamic biaser's full boost when FB is above VREF | `boost_max` |
+| `+boost_sink` | A | share of the boost that reaches the gate as sink current | `boost_max` |
+| `+amp_delay` | s | delay from the amplifier's input to its gate current | 0 |
 | `+boost_trip` | V | input difference where the boost starts | 40e-3 |
 | `+pass_k` | A/V^2 | pass device, Ipass = pass_k (Vsg - Vt)^2 in saturation | 0.06 |
 | `+pass_vt` | V | pass device threshold | 1.05 |
@@ -100,7 +111,11 @@ with a unit prefix such as `100p` stops the simulation.
 The defaults are estimates for the typical corner, from the design notes where they give a
 figure (Miller capacitor, tail and boost currents, DAC step, evaluate gain) and from hand
 calculation otherwise (`rout`, `pass_k`, `gm_per_a`, `ss_vgs`). The block characterisation
-gives each corner its own values.
+gives each corner its own values. There `amp_delay` is the step delay (to half the settled
+sink), and `boost_sink` is the settled sink under the step less the sink at rest. The defaults
+of these two and of `boost_max_falling` leave the amplifier without a delay and the boost
+unlimited. Note that the default amplifier with the typical corner's 37 ns delay does not
+settle, because its `gm_per_a` is about three times the characterised one.
 
 ## Use
 

@@ -43,7 +43,7 @@ and every other block is its schematic with wire-load estimates; signoff labels 
 | trim code final after VIN passes 2.3 V | at most 20 us | 15.0 us | tt | met | `system` |
 | whole circuit at tt / every corner, 1 mA | at most 15 mV | 0.7 / 12.6 mV | slow | met | `system` |
 | bias start-up, 10 us and 1 ms ramps | at most 3 us | 0 us | every corner | met | `biasstart` |
-| model against transistors, load-step undershoot | at most 20% | 60.2% (tt 59.1, fast 49.4) | slow | open | `model` |
+| model against transistors, load-step undershoot | at most 20% | 20.5% (tt 19.9, slow 11.4) | fast | open | `model` |
 | logic bench around the model / unknown outputs after reset | 0 / 0 | 0 of 101 checks / 0 | RTL | met | `logic` |
 | OpenROAD flow: violations, setup / hold slack slow, fast | 0, at least 0 ns | 0; 100.2 / 0.195 ns, 100.0 / 0.111 ns | | met | `flow` |
 | start-up overshoot (project row) | at most 50 mV | 5.9 mV | slow | met | `system` |
@@ -67,8 +67,8 @@ pair drawn without its isolated p-well) is caught by LVS. The three planted faul
 model's pass_k) and the divider's middle unit wired to vss both fail `dropout`, and the SAR
 decision on the wrong comparator polarity fails the logic bench with 18 failed checks. The
 model figures come from the model bench at each corner, with parameters from block simulations
-of the same corner; its load step does not yet follow the transistors, because its amplifier and
-boost act at once (`signoff/pending`). Open rows, with their reasons and best figures, are in
+of the same corner, including the amplifier's delay and the share of the boost that reaches the
+gate; at fast its undershoot is still 20.5% below the transistors' (`signoff/pending`). Open rows, with their reasons and best figures, are in
 `signoff/pending`, which CI prints. The whole-circuit error at slow (12.6 mV against 0.03 mV
 with the DAC as schematic) comes from the drawn DAC's sink wiring (`doc/notes/dac_sink_coupling.md`)
 and has little margin.
@@ -99,7 +99,7 @@ co-simulation library), Icarus Verilog, Magic and KLayout with the SKY130 PDK in
 the OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD and Yosys,
 tclsh 8.6 and, for the picture that `make` draws, gnuplot (checked before the run starts).
 
-CI (`.ci/run`) installs what it needs and runs `make test`. On 24 December 2026 it took 835 s (13.9 minutes) on an 8-core machine, on a clean clone of the tree before this line was written, and ended SIGNOFF OPEN with 384 of 384 own tests passing. Most of that is the trim bench (90 samples at about 25 s each) and the three co-simulated start-ups under mismatch, in parallel.
+CI (`.ci/run`) installs what it needs and runs `make test`. On 24 December 2026 it took 979 s (16.3 minutes) on an 8-core machine, on a clean clone of the tree before this line was written, and ended SIGNOFF OPEN with 384 of 384 own tests passing. Most of that is the trim bench (90 samples at about 25 s each) and the three co-simulated start-ups under mismatch, in parallel.
 
 ## Design
 

@@ -570,25 +570,83 @@ proc model::gate_at {gates currents current} {
     error "the pass current never reaches [format %.3g $current] A in the sweep"
 }
 
-# Square law I = k (VIN - gate - Vt)^2 through two points {gate current}
-proc model::square_law {supply first second} {
-    lassign $first gate_a current_a
-    lassign $second gate_b current_b
-    if {$current_a <= 0 || $current_b <= 0} {
-        error "square-law points need positive currents"
+# Pass law of the model, I = k vs^2 ln^2(1 + exp((VIN - gate - Vt) / vs)) in saturation:
+# the square law at large drive, an exponential of slope 2/vs near the light load
+proc model::softplus {x} {
+    return [expr {$x > 30 ? $x : log(1.0 + exp($x))}]
+}
+
+proc model::pass_current {k vt vs drive} {
+    return [expr {$k * $vs ** 2 * [softplus [expr {($drive - $vt) / $vs}]] ** 2}]
+}
+
+# ln(exp(y) - 1), the inverse of the softplus
+proc model::inverse_softplus {y} {
+    return [expr {$y > 1 ? $y + log(1.0 - exp(-$y)) : log(exp($y) - 1.0)}]
+}
+
+# k and Vt of the pass law through two points {drive current} at a given vs. With c = vs sqrt(k),
+# each point's Vt is drive - vs ln(exp(sqrt(I) / c) - 1); the two agree at one c, found by
+# bisection in log c, because their difference falls from +inf as c grows.
+proc model::pass_through {first second vs} {
+    lassign $first drive_a current_a
+    lassign $second drive_b current_b
+    set low 1e-9
+    set high 1e3
+    for {set step 0} {$step < 200} {incr step} {
+        set c [expr {sqrt($low * $high)}]
+        set vt_a [expr {$drive_a - $vs * [inverse_softplus [expr {sqrt($current_a) / $c}]]}]
+        set vt_b [expr {$drive_b - $vs * [inverse_softplus [expr {sqrt($current_b) / $c}]]}]
+        if {$vt_a > $vt_b} {
+            set low $c
+        } else {
+            set high $c
+        }
     }
-    set drive_a [expr {$supply - $gate_a}]
-    set drive_b [expr {$supply - $gate_b}]
-    if {$drive_a == $drive_b} {
-        error "square-law points at the same gate voltage"
+    return [list [expr {($c / $vs) ** 2}] $vt_a]
+}
+
+# k, Vt and vs of the pass law through three points {gate current}, lightest first. The two
+# outer points fix k and Vt for each vs, and vs is found by bisection on the middle point's
+# current: a small vs is the square law, which passes above the array's current between the
+# two loads, and the largest vs that the outer points allow is a pure exponential.
+proc model::pass_law {supply light middle heavy} {
+    set points {}
+    foreach point [list $light $middle $heavy] {
+        lassign $point gate current
+        if {$current <= 0} {
+            error "pass-law points need positive currents"
+        }
+        lappend points [list [expr {$supply - $gate}] $current]
     }
-    set slope [expr {(sqrt($current_b) - sqrt($current_a)) / ($drive_b - $drive_a)}]
-    if {$slope <= 0} {
+    lassign $points first centre last
+    lassign $first drive_a current_a
+    lassign $centre drive_m current_m
+    lassign $last drive_b current_b
+    if {!($current_a < $current_m && $current_m < $current_b)} {
+        error "pass-law points must rise in current"
+    }
+    if {!($drive_a < $drive_m && $drive_m < $drive_b)} {
         error "the pass current falls as the gate drive grows"
     }
-    set k [expr {$slope ** 2}]
-    set vt [expr {$drive_a - sqrt($current_a) / $slope}]
-    return [list $k $vt]
+
+    # a pure exponential through the outer points
+    set vs_high [expr {($drive_b - $drive_a) / (0.5 * log($current_b / $current_a))}]
+    set vs_low [expr {1e-4 * $vs_high}]
+    lassign [pass_through $first $last $vs_low] k vt
+    if {[pass_current $k $vt $vs_low $drive_m] < $current_m} {
+        error "the pass current between the loads lies above the square law through them"
+    }
+    for {set step 0} {$step < 100} {incr step} {
+        set vs [expr {0.5 * ($vs_low + $vs_high)}]
+        lassign [pass_through $first $last $vs] k vt
+        if {[pass_current $k $vt $vs $drive_m] > $current_m} {
+            set vs_low $vs
+        } else {
+            set vs_high $vs
+        }
+    }
+    return [list $k $vt $vs]
 }
 
 # Mean of samples over evenly spaced points, by the trapezoid rule
@@ -721,6 +779,7 @@ proc model::plusargs {parameters} {
         boost_trip [dict get $parameters boost_trip] \
         pass_k [dict get $parameters pass_k] \
         pass_vt [dict get $parameters pass_vt] \
+        pass_vs [dict get $parameters pass_vs] \
         gm_per_a [dict get $parameters gm_per_a] \
         vos [dict get $parameters vos] \
         rdiv [dict get $parameters rdiv] \
@@ -866,16 +925,18 @@ proc model::characterise {folder includes library regulating vlogic supply} {
     set sweep [measure::read_wrdata [file join $folder pass_sweep.dat] 1]
     set gates [dict get $sweep time]
     set currents [lindex [dict get $sweep values] 0]
-    set first [list [gate_at $gates $currents $pass_light] $pass_light]
-    set second [list [gate_at $gates $currents $pass_heavy] $pass_heavy]
-    lassign [square_law $supply $first $second] pass_k pass_vt
+    set pass_middle [expr {sqrt($pass_light * $pass_heavy)}]
+    set points [lmap current [list $pass_light $pass_middle $pass_heavy] {
+        list [gate_at $gates $currents $current] $current
+    }]
+    lassign [pass_law $supply {*}$points] pass_k pass_vt pass_vs
     set omega [expr {2 * acos(-1) * $capacitance_frequency}]
     set capacitances [capacitances [dict get $values gate_drive] [dict get $values output_drive] $omega]
 
     return [dict merge $capacitances $core [dict create \
         vref $reference ratio [expr {$output / $feedback}] vos [expr {$reference - $feedback}] \
         gm $gm_light rout [expr {1.0 / $conductance}] gm_heavy $gm_heavy conductance_heavy $conductance_heavy \
-        gm_zero $gm_zero gm_per_a $gm_per_a pass_k $pass_k pass_vt $pass_vt \
+        gm_zero $gm_zero gm_per_a $gm_per_a pass_k $pass_k pass_vt $pass_vt pass_vs $pass_vs \
         gate_light $gate gate_heavy [lindex $heavy_point 0] light $light \
         rdiv [expr {$output / ($pass_light - $light)}] \
         pass_light $pass_light pass_heavy $pass_heavy]]
@@ -910,6 +971,7 @@ proc model::printed_parameters {parameters} {
         boost_delay_ns boost_delay 1e9 3
         pass_k_ma_per_v2 pass_k 1e3 4
         pass_vt_v pass_vt 1 4
+        pass_vs_mv pass_vs 1e3 4
         cgate_pf cgate 1e12 4
         cmiller_pf cmiller 1e12 4
         cout_pf cout 1e12 4

@@ -33,6 +33,7 @@ module newslew (
   real boost_trip;
   real pass_k;
   real pass_vt;
+  real pass_vs;
   real gm_per_a;
   real vos;
   real dac_step;
@@ -111,23 +112,35 @@ module newslew (
     vin_ok <= uvlo_en && (vin > uvlo_trip);
   end
 
-  // pass device, square law with its triode region: current, gm and output conductance
-  task automatic pass_device(input real vsg, input real vsd);
-    real overdrive;
+  // Pass device from weak to strong inversion: Ipass = pass_k pass_vs^2 (F(forward) - F(reverse)),
+  // F(x) = ln^2(1 + e^x), forward = (Vsg - pass_vt) / pass_vs and reverse = forward - Vsd / pass_vs.
+  // At large overdrive this is the square law with its triode region. Near the light load it
+  // bends into the exponential that the array follows there, which a square law through the
+  // two loads overstates by up to 40% in between.
+  function automatic real softplus(input real x);
+    return (x > 40.0) ? x : $ln(1.0 + $exp(x));
+  endfunction
 
-    overdrive = vsg - pass_vt;
-    if (overdrive <= 0.0 || vsd <= 0.0) begin
+  function automatic real logistic(input real x);
+    return (x > 40.0) ? 1.0 : $exp(x) / (1.0 + $exp(x));
+  endfunction
+
+  task automatic pass_device(input real vsg, input real vsd);
+    real forward;
+    real reverse;
+    real scale;
+
+    if (vsd <= 0.0) begin
       ipass    = 0.0;
       gm_pass  = 0.0;
       gds_pass = 0.0;
-    end else if (vsd >= overdrive) begin
-      ipass    = pass_k * overdrive * overdrive;
-      gm_pass  = 2.0 * pass_k * overdrive;
-      gds_pass = 0.0;
     end else begin
-      ipass    = pass_k * (2.0 * overdrive - vsd) * vsd;
-      gm_pass  = 2.0 * pass_k * vsd;
-      gds_pass = 2.0 * pass_k * (overdrive - vsd);
+      forward  = (vsg - pass_vt) / pass_vs;
+      reverse  = (vsg - pass_vt - vsd) / pass_vs;
+      scale    = pass_k * pass_vs;
+      ipass    = scale * pass_vs * (softplus(forward) ** 2 - softplus(reverse) ** 2);
+      gm_pass  = 2.0 * scale * (softplus(forward) * logistic(forward) - softplus(reverse) * logistic(reverse));
+      gds_pass = 2.0 * scale * softplus(reverse) * logistic(reverse);
     end
   endtask
 
@@ -262,6 +275,7 @@ module newslew (
 
     pass_k       = setting("pass_k", 0.06);
     pass_vt      = setting("pass_vt", 1.05);
+    pass_vs      = setting("pass_vs", 0.07);
     gm_per_a     = setting("gm_per_a", 0.015);
     vos          = setting("vos", 0.0);
     dac_step     = setting("dac_step", 1.6e-3);

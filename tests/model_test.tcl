@@ -141,16 +141,43 @@ test gate-at-missing {a current beyond the sweep fails} -body {
     model::gate_at $gates $currents 1.0
 } -returnCodes error -result {the pass current never reaches 1 A in the sweep}
 
-test square-law {k and Vt back from two points} -body {
-    model::square_law 3.3 [list [expr {3.3 - 0.87 - sqrt(0.005)}] 0.5e-3] [list [expr {3.3 - 0.87 - sqrt(0.2)}] 20e-3]
-} -match near -result {0.1 0.87}
+# Pass law with k = 0.12 A/V^2, Vt = 0.9 V and vs = 70 mV at VIN 3.3 V
+proc pass_point {current} {
+    set drive [expr {0.9 + 0.07 * [model::inverse_softplus [expr {sqrt($current / 0.12) / 0.07}]]}]
+    return [list [expr {3.3 - $drive}] $current]
+}
 
-test square-law-order {the points in the other order give the same} -body {
-    model::square_law 3.3 [list [expr {3.3 - 0.87 - sqrt(0.2)}] 20e-3] [list [expr {3.3 - 0.87 - sqrt(0.005)}] 0.5e-3]
-} -match near -result {0.1 0.87}
+test pass-current {square law at large drive} -body {
+    expr {abs([model::pass_current 0.12 0.9 0.07 1.4] / (0.12 * 0.5 ** 2) - 1) < 1e-3}
+} -result 1
 
-test square-law-falling {a current that falls with the drive fails} -body {
-    model::square_law 3.3 {2.3 20e-3} {2.0 0.5e-3}
+test pass-current-weak {exponential of slope 2/vs below Vt} -body {
+    set ratio [expr {[model::pass_current 0.12 0.9 0.07 0.2] / [model::pass_current 0.12 0.9 0.07 0.13]}]
+    expr {abs($ratio / exp(2.0) - 1) < 1e-3}
+} -result 1
+
+test pass-law {k, Vt and vs back from three points} -body {
+    model::pass_law 3.3 [pass_point 0.5e-3] [pass_point [expr {sqrt(0.5e-3 * 20e-3)}]] [pass_point 20e-3]
+} -match near -result {0.12 0.9 0.07}
+
+test pass-law-square {a square law comes back with a vs near zero} -body {
+    set points [lmap current {0.5e-3 3.16e-3 20e-3} {
+        list [expr {3.3 - 0.87 - sqrt($current / 0.1)}] $current
+    }]
+    lassign [model::pass_law 3.3 {*}$points] k vt vs
+    list [expr {abs($k / 0.1 - 1) < 0.01}] [expr {abs($vt - 0.87) < 1e-3}] [expr {$vs < 5e-3}]
+} -result {1 1 1}
+
+test pass-law-flat {a middle point above the square law fails} -body {
+    set points [lmap current {0.5e-3 3.16e-3 20e-3} {
+        list [expr {3.3 - 0.87 - sqrt($current / 0.1)}] $current
+    }]
+    lset points 1 1 4e-3
+    model::pass_law 3.3 {*}$points
+} -returnCodes error -result {the pass current between the loads lies above the square law through them}
+
+test pass-law-falling {a current that falls with the drive fails} -body {
+    model::pass_law 3.3 {2.3 0.5e-3} {2.2 3e-3} {2.4 20e-3}
 } -returnCodes error -result {the pass current falls as the gate drive grows}
 
 # Rows {voltage gate_part output_part} at 1 MHz: cgate 1.8 and 2.2 pF, Miller 2.5 pF on the
@@ -188,7 +215,7 @@ test mean-trapezoid {ends weigh half} -body {
 set parameters [dict create vref 1.2 ratio 1.5 cout 100e-12 cmiller 2.5e-12 cgate 2e-12 \
     gm 8e-6 gm_zero 6e-6 gm_per_a 0.004 pass_light 0.5e-3 rout 2e9 i_rest 0.8e-6 \
     boost_max 50e-6 boost_max_falling 10.5e-6 step_sink 11e-6 step_delay 37e-9 \
-    boost_trip 0.045 pass_k 0.1 pass_vt 0.87 vos -1.26e-3 rdiv 90e3 light 0.5e-3]
+    boost_trip 0.045 pass_k 0.1 pass_vt 0.87 pass_vs 0.07 vos -1.26e-3 rdiv 90e3 light 0.5e-3]
 
 test model-values {gm at no load, the light-load slew taken back there, the boost at the gate} -body {
     pick [model::model_values $parameters] gm i_rest boost_sink
@@ -200,7 +227,7 @@ test plusargs {names, SI values, the offset's sign kept and the DAC step at zero
         [lsearch -inline $arguments +dac_step=*] [lsearch -inline $arguments +iload=*] \
         [lsearch -inline $arguments +amp_delay=*] [lsearch -inline $arguments +boost_sink=*] \
         [lsearch -inline $arguments +boost_max_falling=*]
-} -result {20 +i_rest=6.000000e-07 +vos=-1.260000e-03 +dac_step=0.000000e+00 +iload=5.000000e-04 +amp_delay=3.700000e-08 +boost_sink=1.020000e-05 +boost_max_falling=1.050000e-05}
+} -result {21 +i_rest=6.000000e-07 +vos=-1.260000e-03 +dac_step=0.000000e+00 +iload=5.000000e-04 +amp_delay=3.700000e-08 +boost_sink=1.020000e-05 +boost_max_falling=1.050000e-05}
 
 # Undershoot and agreement
 

@@ -23,3 +23,19 @@ A boost limiter drawn a tenth as wide was first planted as the fault that moves 
 It was not caught: the boost's onset is set by the mirror nodes, not the limiter, and the
 undershoot stayed below 250 mV. The pass array drawn at l=1 um, which moves `pass_k` and fails
 `dropout`, took its place.
+
+## The pass law between the loads
+With the delay and the limits in, the model still undershot by 4 to 20% less than the
+transistors. Its pass current came from a square law through the 0.5 and 20 mA points of the
+array's DC sweep, and at the fast corner that law gave 4.0 mA at a gate of 4.64 V where the
+array conducts 2.98 mA (35% more). The deepest point of the undershoot falls 70 ns into the
+load edge, while the pass current is still 2 to 5 mA, so the model's array answered the gate too
+strongly there. The current that the transistor run's output implies (load plus C dV/dt) matched
+the DC sweep within 6%, so the array follows its static curve through the edge.
+
+The model now uses the weak-to-strong form Ipass = pass_k pass_vs^2 ln^2(1 + exp((Vsg - pass_vt)
+/ pass_vs)), with its reverse term for triode, fitted through 0.5 mA, 3.16 mA and 20 mA
+(`pass_vs` 50.7 mV at slow, 70.7 mV at tt, 91.5 mV at fast). It follows the sweep within 3% from
+0.35 to 25 mA. `signoff sim signoff/newslew.toml model --corner tt,slow,fast` on the working
+tree of 25 December 2026 (extracted core) then gave 209.4 against 229.0 mV at tt (8.6%), 216.4
+against 230.7 mV at slow (6.2%) and 225.3 against 236.4 mV at fast (4.7%).

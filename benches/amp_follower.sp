@@ -37,8 +37,10 @@ xsinkb sink_b dac_ref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=93 l=8 ad=26.97 as=26.9
 xsteera fold_a steer sink_a 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteerb fold_b steer sink_b 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* comparator input
+* comparator input, and follower_load's capacitor with its bottom plate switched to ground
 ccmp cal_out 0 0.1p
+xcf cal_out fl_bottom sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xmf fl_bottom vin 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 set num_threads=1

@@ -43,7 +43,7 @@ namespace eval model {
     }
 
     # cells that the core deck leaves out
-    variable core_left_out {divider input_switch level_shifter comparator uvlo_divider}
+    variable core_left_out {divider input_switch level_shifter comparator uvlo_divider follower_load}
 
     variable model_files {model/newslew.sv rtl/sar_control.sv tb/model_loadstep.sv}
 }

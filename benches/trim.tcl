@@ -7,7 +7,7 @@ namespace eval trim {
     variable steps 12
 
     # cal_out as the comparator sees it while evaluating: the amplifier's output resistance
-    # and the 0.55 pF of XCCAL
+    # and the 0.29 pF of XCCAL, follower_load let go
     variable source_resistance 1e6
 
     # follower offset aimed at for the evaluate-gain run, and the range in
@@ -179,7 +179,7 @@ proc trim::comparator_deck {header netlist vlogic {reference vref} {reference_li
         "* cal_out while evaluating" \
         "Vcal cal_drive 0 dc $vref" \
         "Rcal cal_drive cal_out $source_resistance" \
-        "XCCAL cal_out 0 sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5" \
+        "XCCAL cal_out 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12" \
         "" \
         "* reference input as in the top level" \
         "Vref vref_drive 0 $vref" \

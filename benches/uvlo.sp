@@ -17,9 +17,10 @@ xuvlo vin tap enable vref ref 0 uvlo_divider
 xcmpu tap ref clk vin_ok vddl 0 comparator
 
 * the trim comparator on the same VREF, its cal_out input parked near VREF by the amplifier
+* (az is low before the search, so follower_load is let go)
 vcal cal_src 0 1.25
 rcal cal_src cal_out 10k
-ccal cal_out 0 0.55p
+ccal cal_out 0 0.29p
 xcmp cal_out vref clk comp vddl 0 comparator
 
 .control

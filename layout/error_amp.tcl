@@ -47,7 +47,7 @@ set devices {
 }
 
 # MIM load on cal_out, top plate first
-set mim {XCCAL cal_out vss 16.5 16.5}
+set mim {XCCAL cal_out vss 12 12}
 
 # row order, one entry a unit; the input pair is ABBA between dummies in its isolated p-well
 set pair_row  {dummy XMI1 XMI2 XMI2 XMI1 dummy}

@@ -55,8 +55,9 @@ XSNC cal_out cal ndrv vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32
 XSPU gate calb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSNK cal_out calb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cal_out load, 0.55 pF: follower bandwidth near 2 MHz, evaluate gain above 10 at the slow corner
-XCCAL cal_out vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
+* cal_out load, 0.29 pF: the evaluate phase integrates on it alone; follower_load adds 0.26 pF
+* while the follower settles
+XCCAL cal_out vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * adaptive bias from the 1:120 sense device: the tail and each folding source get half of it,
 * four times the pass current over 1000.

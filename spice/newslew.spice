@@ -13,6 +13,7 @@ xsw fb_in vref cal_out inp inn cal calb az azb cmp_ref vin vss input_switch
 xlscal cal_l cal calb vddl vin vss level_shifter
 xlsaz az_l az azb vddl vin vss level_shifter
 xcmp cal_out cmp_ref comp_clk comp vddl vss comparator
+xfl cal_out az vss follower_load
 xuvlo vin tap uvlo_en vref uvlo_ref vss uvlo_divider
 xcmpu tap uvlo_ref comp_clk vin_ok vddl vss comparator
 .ends newslew_analog

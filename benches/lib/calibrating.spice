@@ -9,5 +9,6 @@ xpass gate vin vout sense vss pass_device
 xdiv vout fb vss divider
 xsw fb vref cal_sw inp inn cal calb az azb cmp_ref vin vss input_switch
 xcmp cal_amp cmp_ref vss comp vddl vss comparator
+xfl cal_amp az vss follower_load
 rload vout vss 1.8k
 .ends calibrating

@@ -71,5 +71,11 @@ let lsb_na = 1e9 * lsb
 echo "dnl_lsb = $&dnl_lsb"
 echo "full_scale_na = $&full_scale_na"
 echo "lsb_na = $&lsb_na"
+
+* transfer for the datasheet: the const plot has no scale, so the codes go in a plot of their own
+setplot new
+let dac_code = vector(32)
+let diff_current = const.diff
+wrdata dac.dat diff_current
 .endc
 .end

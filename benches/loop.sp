@@ -24,6 +24,7 @@ ac dec 40 0.1 100meg
 let loopgain = -v(fb)/v(fb_in)
 let mag = db(loopgain)
 let phase = 180/pi*cph(loopgain)
+wrdata loop_0ma.dat mag phase
 let freq = real(frequency)
 let n = length(mag)
 let i = 1
@@ -71,6 +72,7 @@ ac dec 40 0.1 100meg
 let loopgain = -v(fb)/v(fb_in)
 let mag = db(loopgain)
 let phase = 180/pi*cph(loopgain)
+wrdata loop_20ma.dat mag phase
 let freq = real(frequency)
 let n = length(mag)
 let i = 1

@@ -14,5 +14,6 @@ ac dec 20 1k 10meg
 let rejection = -db(v(vout)/v(vsrc))
 meas ac psrr_db find rejection at=100k
 meas ac psrr_10k_db find rejection at=10k
+wrdata psrr.dat rejection
 .endc
 .end

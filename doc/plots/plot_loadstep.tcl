@@ -1,28 +1,66 @@
-# Plots VOUT of a load-step run (loadstep.dat) with gnuplot
-source [file join [file dirname [file normalize [info script]]] .. .. benches lib measure.tcl]
+# VOUT through the 0.5 -> 20 -> 0.5 mA load step (loadstep.dat) at tt, slow and fast
+source [file join [file dirname [file normalize [info script]]] plot_lib.tcl]
 
-lassign $argv data_file png_file title
+lassign $argv bench_dir png_file title
 if {$png_file eq {}} {
-    error "usage: tclsh plot_loadstep.tcl LOADSTEP_DAT PNG \[TITLE\]"
+    plot::usage "LOADSTEP_DIR PNG \[TITLE\]   (LOADSTEP_DIR holds tt/, slow/ and fast/)"
 }
-set data [measure::read_wrdata $data_file 1]
-set table [file rootname $png_file].txt
-set channel [open $table w]
-foreach t [dict get $data time] v [lindex [dict get $data values] 0] {
-    puts $channel [format "%.5f %.5f" [expr {$t * 1e6}] $v]
+if {$title eq {}} {
+    set title "Load step 0.5 -> 20 -> 0.5 mA, 500 ns edges"
 }
-close $channel
 
-set script [string map [list @TABLE@ $table @PNG@ $png_file @TITLE@ $title] {
-set terminal pngcairo size 900,420 font ",10"
-set output "@PNG@"
-set title "@TITLE@"
-set xlabel "time (us)"
-set ylabel "VOUT (V)"
+set script {}
+foreach corner $plot::corners {
+    set data [measure::read_wrdata [plot::need_file [file join $bench_dir $corner loadstep.dat]] 1]
+    set rows {}
+    foreach t [dict get $data time] v [lindex [dict get $data values] 0] {
+        lappend rows [format "%.5f %.5f" [expr {$t * 1e6}] $v]
+    }
+    append script [plot::datablock $corner $rows]
+}
+
+# one plot command for all three panels
+set curves [join [lmap corner $plot::corners {
+    format {$%s using 1:2 with lines lw 1.5 lc rgb "%s" title "%s"} $corner [plot::colour $corner] $corner
+}] ", "]
+
+append script [string map [list @TITLE@ $title @CURVES@ $curves] {
+set multiplot title "@TITLE@"
 set grid
-set arrow from 5,graph 0 to 5,graph 1 nohead dt 2
-set arrow from 12,graph 0 to 12,graph 1 nohead dt 2
-plot "@TABLE@" using 1:2 with lines lw 2 title "VOUT, 0.5 to 20 to 0.5 mA, 500 ns edges"
+set ylabel "VOUT (V)"
+set yrange [1.5:2.1]
+set ytics 1.5,0.1,2.1
+set style rectangle fillcolor rgb "#eeeeee" fillstyle solid noborder
+
+# whole step, load edges shaded
+set lmargin at screen 0.10
+set rmargin at screen 0.97
+set tmargin at screen 0.92
+set bmargin at screen 0.61
+set xrange [0:20]
+set xlabel "time (us)" offset 0,0.4
+set object 1 rectangle from 5,graph 0 to 5.5,graph 1 behind
+set object 2 rectangle from 12,graph 0 to 12.5,graph 1 behind
+set key right top horizontal samplen 2 font ",8"
+plot @CURVES@
+unset key
+
+# rising edge
+set bmargin at screen 0.11
+set tmargin at screen 0.46
+set rmargin at screen 0.52
+set xrange [4.8:7.3]
+set xtics 0.5
+set xlabel "time (us), load rising"
+plot @CURVES@
+
+# falling edge
+set lmargin at screen 0.60
+set rmargin at screen 0.97
+set xrange [11.8:14.3]
+set xlabel "time (us), load falling"
+set ylabel ""
+plot @CURVES@
+unset multiplot
 }]
-exec gnuplot << $script
-file delete $table
+plot::run $script $png_file

@@ -55,16 +55,83 @@ Corners: tt (3.3 V, 27 C), slow (ss, 2.3 V, -20 C) and fast (ff, 5.5 V, 85 C).
 
 ## Curves
 
-![Start-up at tt](plots/system_tt.png)
+Every curve is a transistor-level simulation with the drawn core (error_amp, dynamic_bias and
+trim_dac) extracted from its layout and the other blocks as schematics. The start-up, load step
+and trim error come from the CI sign-off run of commit b7d49b5 (`signoff run
+signoff/newslew.toml`). The loop gain, PSRR and DAC benches write their curves only since the
+working tree of 25 December 2026, so those three come from runs of that tree, and the figures
+they print are the same as in the CI run. Each picture is drawn with gnuplot by its script in
+`doc/plots/`, which takes the bench's output folder and the PNG, for example
+`tclsh doc/plots/plot_psrr.tcl build/signoff/newslew/spec/psrr doc/plots/psrr.png`.
 
-The start-up above is `signoff sim signoff/newslew.toml system --corner tt` from the first cut
-(schematic, soft start of that cut), drawn by `make`; it has not been drawn again for this tree. VIN ramps from 0 to 3.3 V in 10 us after VDDL, the search runs once the UVLO
-has tripped, and VOUT comes up under soft start after `ready`.
+### Start-up
 
-![Load step at tt](plots/loadstep_tt.png)
+![Start-up at tt](plots/startup.png)
 
-The load step above is `signoff sim signoff/newslew.toml loadstep --corner tt` from the first
-cut (schematic), 0.5 to 20 to 0.5 mA with 500 ns edges; it has not been drawn again for this tree.
+The `system` bench at tt, drawn by `plot_system.tcl`. VDDL is up at 0.5 us and VIN ramps from
+0 to 3.3 V between 20 and 30 us. The comparators are clocked every cycle while the UVLO waits,
+then the search strobes once every 2 us from 33.5 us and the code goes 16, 24, 20, 18 and
+finally 17. `ready` rises at 42.0 us, 15.0 us after VIN passed 2.3 V, and VOUT stays within 2%
+of its final 1.7993 V from 45.3 us. The clock is stopped from `ready` on.
+
+### Load step
+
+![Load step at tt, slow and fast](plots/loadstep.png)
+
+The `loadstep` bench at the three corners, drawn by `plot_loadstep.tcl`. The load goes from
+0.5 to 20 mA at 5 us and back at 12 us with 500 ns edges (shaded), and the lower panels zoom on
+the two edges. On the rising edge VOUT dips by 229 mV (tt), 231 mV (slow) and 236 mV (fast) and
+is within 10 mV of its new level 0.52 to 0.58 us after the edge starts. On the falling edge it
+overshoots by 201 to 236 mV (slow to fast) and is back within 10 mV after 1.01 to 1.15 us. At
+fast it swings 48 mV below its final level on the way. Note that VOUT sits higher at 20 mA than
+at 0.5 mA, by 3 mV at tt and fast and by 10 mV at slow.
+
+### Loop gain
+
+![Loop gain at 0 and 20 mA](plots/loop_gain.png)
+
+The `loop` bench, broken at the amplifier's feedback input, with no external load (solid) and at
+20 mA (dashed), from `signoff sim signoff/newslew.toml loop --corner tt,slow,fast -j 2`, drawn
+by `plot_loop.tcl`. The dots are the 0 dB crossings that the bench reports, so the phase margin
+is the height of a dot above -180 degrees. At no load it is 55.7, 61.2 and 50.6 deg (tt, slow,
+fast) at 0.23 to 0.33 MHz, and at 20 mA it is 73.5, 79.5 and 73.1 deg at 2.3 to 4.9 MHz. At
+20 mA the sense path closes a second loop inside the amplifier, and the broken loop's phase sits
+at -180 degrees below about 100 Hz before it rises towards -90 degrees between 1 and 100 kHz.
+Only the phase at the crossing is judged, and the load steps show the closed loop settling.
+
+### Supply rejection
+
+![PSRR at 20 mA](plots/psrr.png)
+
+The `psrr` bench at 20 mA, from `signoff sim signoff/newslew.toml psrr --corner tt,slow,fast
+-j 2`, drawn by `plot_psrr.tcl`. At 100 kHz, where the 25 dB minimum applies (circle), the
+rejection is 32.8 dB (tt), 27.1 dB (slow) and 34.1 dB (fast). At slow, with VIN at 2.3 V, it is
+flat at 37 dB up to 10 kHz, against 67 to 73 dB at 1 kHz at the other corners. Above 3 to 6 MHz
+it falls below 0 dB, so a ripple on VIN reaches VOUT slightly larger, by up to 2.7 dB at 10 MHz
+(the end of the sweep).
+
+### Trim error
+
+![Trimmed output error, 30 samples a corner](plots/trim_error.png)
+
+The `trim` bench with 30 mismatch samples at each corner, drawn by `plot_trim.tcl`. Each sample
+is searched once at VIN 2.15 V, and its VOUT error at 1 mA is then read at VIN 2.3, 3.3 and
+5.5 V. The bars stack these three readings in 0.5 mV bins. The worst error is 2.15 mV (tt),
+4.43 mV (slow) and 3.33 mV (fast) against the 15 mV limit, and the same samples left at
+mid-scale code 16 reach 18.3, 15.9 and 20.5 mV. The readings at 5.5 V spread the most, and at
+fast the errors lean positive (+1.6 mV on average at 2.3 and 3.3 V).
+
+### Trim DAC
+
+![Trim DAC transfer and DNL](plots/dac_transfer.png)
+
+The `dac` bench on the extracted trim_dac alone with 30 mismatch samples at each corner, from
+`signoff sim signoff/trim_dac.toml dac --corner tt,slow,fast -j 2`, drawn by `plot_dac.tcl`. The
+upper panel shows the differential current of every sample against the code, and the lower one
+the DNL of each step against the end-point LSB, with tt, slow and fast side by side at each code.
+Over all samples the full scale is 464 to 509 nA and the LSB 15.0 to 16.4 nA. The DNL stays
+within 0.23 LSB (limit 0.5 LSB) and is largest at the steps to codes 16, 8 and 24, where the
+most units change side.
 
 ## Blocks
 

@@ -62,3 +62,13 @@ Two ways are open. The working tree at 17:10 UTC already holds the first one, un
 
 Either must be checked with `follower`, `amp_follower`, `loadstep` and `trim` at the corners
 and the four crossings.
+
+## Re-run after the biaser's mirror change
+The boost mirrors were lengthened afterwards (NMOS 4/1, PMOS 4/2 units, `trim_biaser_latch.md`)
+and cal_out's load was split (`evaluate_gain_split_load.md`). On the working tree of 25 December
+2026, `signoff sim crossings/newslew.toml follower --corner
+slow_cold_high,fast_hot_low,slow_passives_low,fast_passives_high` (extracted core) settled at
+every crossing: at slow_passives_low cal_out stays within 1 mV from 1.13 us after az rises and
+moves 1.6 mV peak to peak over the last 0.5 us of the follower phase, with an evaluate gain of
+21.9 and a phase margin of 47.3 deg. The settling times (0.72 to 1.13 us) are still above the
+`follower_settling` row's 0.5 us, as at the sign-off corners.

@@ -41,15 +41,15 @@ also be 1.62 V, which the specification allows at any process. Run that way
 (`--at vlogic=1.62`), the 1 us ramp released at 1.609 V, 11 mV below the rail, and the other
 rows held.
 
-## Proposed fix
-Not found yet. The trip must stop depending on the poly sheet resistance. Two ways that have
-not been simulated:
+## Fix
+Two ways were proposed here: a long NMOS load in place of XR1 that tracks XM1, and a res_high_po
+divider on XM1's gate with a small load current. Neither works. The divider trades the sheet
+resistance for XM1's threshold drift, and the release then spread from 0.93 to 1.74 V. An NMOS
+load with its gate on VDDL is saturated, never in triode, and a PMOS load with its gate on vss
+does not cross XM1's current either, so both released as soon as the first inverter could switch.
 
-1. A load that tracks XM1: a long NMOS in triode with its gate on VDDL in place of XR1. Both
-   currents then scale with the same mobility and the trip rests on XM1's threshold and the
-   first inverter's switching point.
-2. Set the level with a ratio of res_high_po units (a divider tap on XM1's gate) and keep the
-   load's current small against XM1's, so that the resistor corner cancels.
-
-Either must hold the 1.25 to 1.58 V window at the three corners and the four crossings, on all
-three ramps.
+The detector is now a Widlar pair of NPN transistors whose level is a Vbe plus a PTAT voltage
+set by resistor ratios (`por_ratio_trip.md`). On the schematic it releases between 1.353 and
+1.461 V at the three corners and the four crossings, on all three ramps, and meets the other
+rows of the `por` bench. With the rail of slow_passives_low at 1.62 V it releases between 1.368
+and 1.439 V.

@@ -4,8 +4,10 @@ CONFIG  := signoff/newslew.toml
 VVP     := build/rtl/sar_control.vvp
 IVLNG   := $(shell dirname $$(readlink -f $$(command -v ngspice)))/../lib/ngspice/ivlng.vpi
 CORNER  ?= tt
+# a complete sign-off run, as `make signoff` leaves it, for the datasheet's curves and the model's corners
+RUN     ?= build/signoff
 
-.PHONY: all rtl system have-gnuplot plot test tests signoff blocks layout layout-plots crossings flow trim-record clean
+.PHONY: all rtl system have-gnuplot plot test tests signoff blocks layout layout-plots crossings flow model-corners trim-record plots clean
 
 all: plot
 
@@ -22,6 +24,29 @@ layout-plots: layout
 	for cell in $(LAYOUT_CELLS); do \
 	    klayout -zz -r doc/plots/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png || exit 1; \
 	done
+
+# the datasheet's curves from a complete sign-off run into doc/plots; every input is checked
+# before the first picture is written, so a missing bench output leaves doc/plots untouched
+PLOT_SPEC := $(RUN)/newslew/spec
+PLOT_DAC  := $(RUN)/trim_dac/spec/dac
+PLOT_INPUTS := $(PLOT_SPEC)/system/tt/system.dat \
+    $(foreach corner,tt slow fast, \
+        $(PLOT_SPEC)/loadstep/$(corner)/loadstep.dat \
+        $(PLOT_SPEC)/loop/$(corner)/loop_0ma.dat $(PLOT_SPEC)/loop/$(corner)/loop_20ma.dat \
+        $(PLOT_SPEC)/psrr/$(corner)/psrr.dat \
+        $(PLOT_SPEC)/trim/$(corner)_sample_1/command.log \
+        $(PLOT_DAC)/$(corner)_sample_1/dac.dat)
+
+plots: have-gnuplot
+	@missing=0; for file in $(PLOT_INPUTS); do \
+	    test -f $$file || { echo "make: $$file is missing (make signoff, or RUN=<run folder>)" >&2; missing=1; }; \
+	done; exit $$missing
+	tclsh doc/plots/plot_system.tcl $(PLOT_SPEC)/system/tt/system.dat doc/plots/startup.png "Start-up at tt"
+	tclsh doc/plots/plot_loadstep.tcl $(PLOT_SPEC)/loadstep doc/plots/loadstep.png
+	tclsh doc/plots/plot_loop.tcl $(PLOT_SPEC)/loop doc/plots/loop_gain.png
+	tclsh doc/plots/plot_psrr.tcl $(PLOT_SPEC)/psrr doc/plots/psrr.png
+	tclsh doc/plots/plot_trim.tcl $(PLOT_SPEC)/trim doc/plots/trim_error.png
+	tclsh doc/plots/plot_dac.tcl $(PLOT_DAC) doc/plots/dac_transfer.png
 
 build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	mkdir -p build/layout
@@ -79,6 +104,13 @@ crossings: rtl layout
 	    $(SIGNOFF) sim crossings/newslew.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
 	        --out build/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# the model's parameters of each corner from a complete sign-off run (RUN); a run folder not
+# named after its commit (ci_<hash>) needs COMMIT
+COMMIT ?=
+
+model-corners:
+	tclsh model/corner_args.tcl $(RUN) $(COMMIT)
 
 # the model's trim search over 1200 offsets at each corner's parameters, outside CI
 trim-record:

@@ -97,34 +97,65 @@ proc trim_record::sweep {folder name plusargs jobs} {
     return [list $results $settings]
 }
 
+# First line of a corner's file when it is a comment, which names the command that wrote it
+proc trim_record::provenance {path} {
+    if {![file exists $path]} {
+        return {}
+    }
+    set channel [open $path r]
+    set line [gets $channel]
+    close $channel
+    if {![regexp {^#\s*(.*\S)} $line -> text]} {
+        return {}
+    }
+    return $text
+}
+
+# Commit of the tree and the files that make the record which differ from it
+proc trim_record::tree {} {
+    variable sources
+    set paths [list {*}$sources model/trim_record.tcl model/corners]
+    if {[catch {exec git rev-parse --short HEAD} commit]} {
+        return "a tree outside a git checkout"
+    }
+    set changed [lmap line [split [exec git status --porcelain --untracked-files=all -- {*}$paths] \n] {
+        string range $line 3 end
+    }]
+    if {![llength $changed]} {
+        return "the tree at commit $commit"
+    }
+    return "the tree at commit $commit with local changes to [join $changed {, }]"
+}
+
 proc trim_record::main {folder record jobs} {
     variable corners
     variable count
     variable sources
 
+    # the tree as it is compiled, because other files may change while the sweeps run
+    set tree [tree]
     file mkdir $folder
     set vvp [file join $folder sweep.vvp]
     if {[catch {exec iverilog -g2012 -o $vvp {*}$sources 2>@1} message]} {
         error "iverilog failed:\n$message"
     }
 
-    # corners that share their parameters share one sweep
-    set groups [dict create]
+    # a section per corner; corners with equal parameters share one sweep
+    set sweeps [dict create]
+    set sections {}
+    set origins {}
     foreach corner $corners {
         lassign [parameters $corner] plusargs source
-        dict lappend groups $plusargs $corner
-        set origin($corner) $source
+        if {![dict exists $sweeps $plusargs]} {
+            puts "sweep $corner: $count offsets in $jobs processes"
+            dict set sweeps $plusargs [sweep $folder $corner $plusargs $jobs]
+        }
+        lassign [dict get $sweeps $plusargs] results settings
+        lappend sections [list $corner $source $plusargs $results $settings]
+        lappend origins [list $corner $source [provenance $source]]
     }
 
-    set sections {}
-    dict for {plusargs group} $groups {
-        set name [join $group _]
-        puts "sweep $name: $count offsets in $jobs processes"
-        lassign [sweep $folder $name $plusargs $jobs] results settings
-        lappend sections [list $group $plusargs $results $settings]
-    }
-
-    set text [format_record $sections [lmap corner $corners {list $corner $origin($corner)}]]
+    set text [format_record $sections $origins $tree]
     set channel [open $record w]
     puts -nonewline $channel $text
     close $channel
@@ -132,7 +163,7 @@ proc trim_record::main {folder record jobs} {
 }
 
 # Markdown of the record
-proc trim_record::format_record {sections origins} {
+proc trim_record::format_record {sections origins tree} {
     variable count
     variable largest_listed
     set out {}
@@ -146,17 +177,20 @@ proc trim_record::format_record {sections origins} {
         comparator, so an offset beyond the reach has 0 or 31 as its ideal code. The output\
         error is the residual offset at the final code times the divider ratio, computed from\
         the code and not from a simulated regulation." ""
-    lappend out "| corner | parameters |" "| --- | --- |"
+    lappend out "Every figure below comes from the model, run by Icarus on $tree. Each corner\
+        runs at the plusargs of its own file, which the table names with the run they were taken from." ""
+    lappend out "| corner | parameters | made by |" "| --- | --- | --- |"
     foreach entry $origins {
-        lassign $entry corner source
-        lappend out "| $corner | $source |"
+        lassign $entry corner source made
+        lappend out "| $corner | $source | [expr {$made eq {} ? {not recorded} : $made}] |"
     }
     lappend out ""
 
     foreach section $sections {
-        lassign $section group plusargs results settings
-        lappend out "## [join $group {, }]" ""
-        lappend out "Parameters: [expr {$plusargs eq {} ? {the model's defaults} : [join $plusargs { }]}] ($settings)." ""
+        lassign $section corner source plusargs results settings
+        lappend out "## $corner" ""
+        set figures [join [lmap {name value} $settings {format "%s %s" $name $value}] {, }]
+        lappend out "Parameters from [expr {$plusargs eq {} ? {the model's defaults} : $source}], as the sweep read them: $figures." ""
         foreach name {dac_step eval_gain comp_vos ratio} {
             if {![regexp "(?:^| )$name (\\S+)" $settings -> value] || ![string is double -strict $value]} {
                 error "the sweep printed no $name"
@@ -228,7 +262,7 @@ proc trim_record::format_record {sections origins} {
         lappend out ""
 
         lappend out "### End codes" ""
-        lappend out "| ideal code | offsets | range (mV) | count | on the ideal code | largest output error (mV) |"
+        lappend out "| ideal code | offset | offset range (mV) | count | on the ideal code | largest output error (mV) |"
         lappend out "| --- | --- | --- | --- | --- | --- |"
         foreach key [lsort -index 0 [lsort -index 1 -decreasing [dict keys $ends]]] {
             lassign $key side where

@@ -13,11 +13,17 @@ VOUT and the pass gate are two nodes coupled by the Miller capacitor:
     (cgate + cmiller) dVg/dt - cmiller dVout/dt = Iamp - (Vg - VIN/2)/rout + cgate dVIN/dt
     (cout + cmiller) dVout/dt - cmiller dVg/dt  = Ipass - iload - Vout/rdiv
 
-The pass device follows the square law in its source-gate voltage, with its triode region
-below saturation, so dropout comes out of the same equation:
+The pass device runs from weak inversion at the light load to strong inversion at 20 mA, so
+its current is the square law of a softened overdrive, with a reverse term for the triode
+region so that dropout comes out of the same equation:
 
-    Ipass = pass_k (VIN - Vg - pass_vt)^2                       (saturation)
-    Ipass = pass_k (2 (VIN - Vg - pass_vt) - Vsd) Vsd           (triode, Vsd = VIN - Vout)
+    F(x)  = ln^2(1 + exp(x))
+    Ipass = pass_k pass_vs^2 (F((VIN - Vg - pass_vt) / pass_vs) - F((Vout - Vg - pass_vt) / pass_vs))
+
+At large overdrive this is pass_k (VIN - Vg - pass_vt)^2 in saturation and pass_k (2 Vov - Vsd) Vsd
+in triode. Near the light load it is an exponential of slope 2/pass_vs. A plain square law
+through the 0.5 and 20 mA points overstates the current in between by up to 40%, which is
+where the load step's deepest point falls.
 
 The error amplifier is a pair biased by its tail current, which sets its slew limit:
 
@@ -91,12 +97,13 @@ with a unit prefix such as `100p` stops the simulation.
 | `+boost_sink` | A | share of the boost that reaches the gate as sink current | `boost_max` |
 | `+amp_delay` | s | delay from the amplifier's input to its gate current | 0 |
 | `+boost_trip` | V | input difference where the boost starts | 40e-3 |
-| `+pass_k` | A/V^2 | pass device, Ipass = pass_k (Vsg - Vt)^2 in saturation | 0.06 |
+| `+pass_k` | A/V^2 | pass device, Ipass = pass_k (Vsg - Vt)^2 at large overdrive | 0.06 |
 | `+pass_vt` | V | pass device threshold | 1.05 |
+| `+pass_vs` | V | pass device's weak-inversion slope, twice n kT/q | 0.07 |
 | `+gm_per_a` | S/A | amplifier gm added per ampere of pass current (adaptive bias) | 0.015 |
 | `+vos` | V | amplifier input offset at code 16 | 0 |
 | `+dac_step` | V | trim DAC step at the amplifier input; the reach is -16 to +15 steps | 1.6e-3 |
-| `+comp_vos` | V | trim comparator offset | 0 |
+| `+comp_vos` | V | trim comparator offset, as cal_out less VREF | 0 |
 | `+eval_gain` | | growth of the follower offset over the 1 us evaluate window | 10 |
 | `+follower_tau` | s | settling time constant of the calibration follower | 55e-9 |
 | `+uvlo_trip` | V | VIN at which the UVLO comparator reads high | 2.2 |
@@ -117,6 +124,49 @@ of these two and of `boost_max_falling` leave the amplifier without a delay and 
 unlimited. Note that the default amplifier with the typical corner's 37 ns delay does not
 settle, because its `gm_per_a` is about three times the characterised one.
 
+## Corner files
+
+`model/corners/tt.args`, `slow.args` and `fast.args` hold the plusargs of each corner, one a
+line with an optional comment. `make model-corners RUN=folder` writes them with
+`model/corner_args.tcl` from a complete sign-off run (`build/signoff` by default), and the first
+line of each file names the command and the run's commit. The commit is read from a folder
+named `ci_<hash>` or given as `COMMIT=`, and the generator stops unless every tracked input that
+the run's `report.json` files list has the same SHA-256 at that commit. It also stops on a
+missing file or figure instead of falling back to a default.
+
+| plusarg | taken from |
+| --- | --- |
+| block parameters (`vref` to `rdiv`) | `model.args` of the `model` bench at the corner, less the bench's own load-step settings (`iload`, `dac_step`, `supply`, `logic`, `out`) |
+| `dac_step` | mean over the `trim` bench's mismatch samples of (`reach_high_mv` - `reach_low_mv`) / 31, the follower offsets at codes 31 and 0 |
+| `eval_gain` | `eval_gain` of the `follower` bench (code 0, no mismatch) |
+| `follower_tau` | settling time of the `follower` bench, see below |
+| `comp_vos` | mean of the trim samples' comparator offset (`offset_mv`) |
+
+A trim sample whose code 0 or code 31 end did not settle prints no reach there, so it is left
+out of the DAC step and named in the file's comment. The follower offset rises with the code in
+every sample, so `dac_step` is positive, as in `residual = vos + (code - 16) dac_step`, and with
+the model bench's `vos` the model's reach at codes 0 and 31 lies within 0.5 mV of the samples'
+mean reach at every corner. The trim sweep sets `vos` itself for each offset. No bench prints
+the comparator's offset without mismatch, so `comp_vos` is the mean over the samples, whose
+spread is about 2 mV (one sigma). The lowest evaluate gain of the samples is kept in the comment
+next to `eval_gain`.
+
+The follower bench starts `cal_out` near ground, raises az at 1 us and reads how long `cal_out`
+takes to stay within 1 mV of its level at 2.5 us. `follower_tau` is the time constant of the
+exponential that covers the same swing in the same time:
+
+    follower_tau = t_settle / ln(swing / 1 mV)
+
+It matches the settling time and not the waveform. The bench's `cal_out` slews and then rings,
+and in the run of commit b7d49b5 (extracted core) it is within 7 mV of its final level at every
+corner 500 ns after az rises, which is the length of the logic's follower phase. The exponential is still 16 mV short at tt and 43 mV at slow. In
+the model `cal_out` starts each start-up from 0 V, where it is held outside calibration, and a
+small offset moves it little while the logic waits and settles. The first follower phase then
+ends that far short, which is enough to keep code 16 for small positive offsets (up to 3.4 mV at
+slow). The rest of each evaluate swing, a few millivolts after the next follower phase, moves the
+later decisions near their thresholds by one code. Both show up as the misses of
+`doc/trim_record.md`.
+
 ## Use
 
     iverilog -g2012 -o build/model.vvp model/newslew.sv rtl/sar_control.sv tb/newslew_tb.sv
@@ -125,5 +175,5 @@ settle, because its `gm_per_a` is about three times the characterised one.
 `tb/newslew_tb.sv` is the self-checking testbench of the logic in the model, run by the `logic`
 bench (`benches/logic.tcl`) with `tb/reset_test.sv`, the reset test of `sar_control` alone.
 `make trim-record` runs the search over 1200 offsets at each corner's parameters
-(`model/corners/CORNER.args`, one plusarg a line, or the defaults where that file is missing)
-and writes `doc/trim_record.md`.
+(`model/corners/CORNER.args`, or the model's defaults where that file is missing) and writes
+`doc/trim_record.md`, a section for each corner. It takes about 18 minutes on two cores.

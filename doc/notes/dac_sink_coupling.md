@@ -24,8 +24,37 @@ comparator's strobes and the level shifters load VDDL during the search, so each
 such kicks. A clamp drawn next to `ib_dac` made it worse, which points at the reference node.
 We have not separated the kicks by source.
 
+## Which capacitance
+A later pass removed groups of the extracted DAC's capacitors one at a time and ran `system` at
+slow again (working tree of 25 December 2026, the extracted netlist used as the DAC's schematic
+in a scratch configuration, error_amp and dynamic_bias extracted):
+
+| extracted DAC, with | final code | VOUT error |
+| --- | --- | --- |
+| every capacitor | 24 | 12.621 mV |
+| no capacitor between sink lines (10) | 24 | 12.621 mV |
+| no capacitor from a sink line to anything but vss | 24 | 12.621 mV |
+| no capacitor on ib_dac (10) | 17 | 1.978 mV |
+| no capacitor between ib_dac and the sink lines (5) | 24 | 12.621 mV |
+| no capacitor between ib_dac and gline (1) | 24 | 12.621 mV |
+| no capacitor on gline (12) | 20 | 4.265 mV |
+| no capacitor at all | 17 | 1.978 mV |
+| every capacitor, XCIB 0.15 pF in place of 0.3 pF | 28 | 17.604 mV |
+| every capacitor, XCIB 0.2 pF | 25 | 17.536 mV |
+
+The coupling between sink lines, which this note first suspected, plays no part. What moves
+the code is the dynamics of the reference loop (ib_dac, XMH, the gate line and the 13
+reference units): removing all of ib_dac's or gline's parasitics brings the code to 17 or 20,
+while removing any one of them, or shrinking XCIB, leaves it wrong or makes it worse. The first
+trial that goes wrong is the second (code 24, kept although the ideal code is 18). At slow the
+calibration follower also needs 1.07 us to settle from a rail against its 0.5 us phase
+(`follower_settling`, open), and the model's trim record at slow shows decisions moved by up
+to three codes by an unsettled follower alone (`doc/trim_record.md`). A search at slow thus
+decides on an amplifier that has not settled, and a small change in the reference loop's
+transient moves which way a marginal decision falls.
+
 ## What was done
 The clamp for `XCIB` moved out of the DAC into its own schematic cell (`dac_clamp`), so the
 drawn DAC is as before and the function row holds at slow (12.621 mV against 15 mV). The margin
-is small. Spacing or shielding the sink lines in `layout/trim_dac.tcl`, and a decoupled switch
-rail, are the next steps.
+is small. Spacing or shielding the sink lines would not help (table above). A faster
+follower at slow, or a reference loop that does not move during a trial, are the ways left.

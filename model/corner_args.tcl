@@ -11,7 +11,7 @@ namespace eval corner_args {
     # Plusargs of the model bench: the block parameters that every run must give, and the ones
     # that belong to the bench's own load step. Any other plusarg of the model is kept as well.
     variable block {vref ratio cout cmiller cgate gm rout i_rest boost_max boost_max_falling
-                    boost_sink amp_delay boost_trip pass_k pass_vt gm_per_a vos rdiv}
+                    boost_sink amp_delay boost_trip pass_k pass_vt pass_vs gm_per_a vos rdiv}
     variable run_specific {dac_step iload supply logic out}
 
     # az window and settling band of benches/follower_post.tcl (s, s, V)

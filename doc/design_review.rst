@@ -143,7 +143,8 @@ which are make targets (``make blocks``).
      - The calibration follower is a unity-gain loop of its own, without adaptive bias, and nothing
        showed its stability or its settling in 0.5 us.
      - high
-     - Internal poles sized for the follower's bandwidth (about 2 MHz) with 0.55 pF on ``cal_out``.
+     - Internal poles sized for the follower's bandwidth (about 2 MHz) with 0.55 pF on ``cal_out``
+       in the follower phase (0.29 pF of it stays for the evaluate phase).
      - ``follower`` at every corner: phase margin, settling from a rail, evaluate gain.
    * - S5
      - At ``done`` both amplifier inputs are near 0 V, where the NMOS pair is off, so the loop is
@@ -224,8 +225,11 @@ the run or test that now covers it; what is still open stands in ``signoff/pendi
        not switch.
      - high
      - A level detector with hysteresis and a release delay of a few microseconds, so the logic
-       also sees a clock edge in reset.
-     - ``por`` at every corner (release level, delay, re-arm, idle current).
+       also sees a clock edge in reset. Its level is set by an NPN pair and resistor ratios near
+       1.37 V, because a poly resistor weighed against an NMOS left the window at the crossings
+       of the passives (``doc/notes/por_ratio_trip.md``).
+     - ``por`` at every corner (release level, delay, re-arm, idle current) and at the four
+       crossings (``doc/crossings.md``).
    * - F8
      - VOUT left 0 V 5 us after ``ready`` and jumped to 1.65 V: the NMOS pair is off while the
        soft-start node is low.
@@ -244,8 +248,10 @@ the run or test that now covers it; what is still open stands in ``signoff/pendi
    * - F10
      - The evaluate gain was judged on one nominal run; two slow samples read 8.8 and 9.5.
      - medium
-     - A row on ``trim.eval_gain`` over 30 samples at every corner. It reads 7.46 at slow and
-       stands in ``signoff/pending``.
+     - A row on ``trim.eval_gain`` over 30 samples at every corner. It first read 7.46 at slow.
+       The evaluate phase now integrates on 0.29 pF while the follower keeps 0.55 pF (a
+       switched ``follower_load``), and a dummy takes back the follower switch's charge
+       (``doc/notes/evaluate_gain_split_load.md``); the lowest sample reads 11.5 at slow.
      - ``trim``.
    * - F11
      - The own tests passed with the SAR decision or the comparator bisection inverted; deck

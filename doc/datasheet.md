@@ -138,17 +138,18 @@ most units change side.
 | cell | contents | key sizes |
 | --- | --- | --- |
 | pass_device | 12 x 200/0.5 um PMOS (10 fingers each); one 20/0.5 um sense finger (1:120) whose drain a Vsg-matched PMOS pair holds near VOUT, biased with 6 uA from VOUT; Miller capacitor as two 4.4 pF MIMs in series, their middle node held midway by PMOS diode stacks | 2.2 pF |
-| error_amp (drawn) | NMOS pair 20/2 in an isolated p-well (ABBA with dummies), folded cascode at 1 uA a side, diode summing nodes, cascoded push-pull output, steering to `cal_out`, adaptive bias of a quarter of the sense current into the tail and each folding source above a 12 uA dead zone, DAC reference that follows the tail | tail 1 uA at rest, 0.55 pF on `cal_out` |
+| error_amp (drawn) | NMOS pair 20/2 in an isolated p-well (ABBA with dummies), folded cascode at 1 uA a side, diode summing nodes, cascoded push-pull output, steering to `cal_out`, adaptive bias of a quarter of the sense current into the tail and each folding source above a 12 uA dead zone, DAC reference that follows the tail | tail 1 uA at rest, 0.29 pF on `cal_out` |
+| follower_load | 0.26 pF MIM on `cal_out` whose bottom plate an NMOS holds at vss while `az` is high, so the follower sees 0.55 pF and the evaluate phase about 0.3 pF | |
 | dynamic_bias (drawn) | sense pair 16/1 on a 3 uA tail with unit triode loads that saturate at 2/3 of it; full boost on a rising load step, limited near 10 uA on a falling one; boost mirrors NMOS 4/1 and PMOS 4/2 units, so a boost moves the amplifier's balance by 15 mV at most | trip near 40 mV (tt) |
 | trim_dac (drawn) | 31 unit sinks of 6/8 um at ib_dac/13 in one common-centroid array, steered to either folding node; the units' gate line is driven by a follower from VDDL and compensated on `ib_dac` | 7.7 nA a unit, 15.8 nA differential LSB (tt) |
-| comparator | StrongARM with 25/2 input pair and NAND SR latch on VDDL; the trim comparator's reference sits behind 100 kohm and 0.55 pF, as `cal_out` does | |
+| comparator | StrongARM with 25/2 input pair and NAND SR latch on VDDL; the trim comparator's reference sits behind 100 kohm and 0.29 pF, the capacitance `cal_out` has at the strobe | |
 | bias_gen | cascoded weak-inversion beta multiplier with start-up | 1.0, 0.5 and 0.1 uA outputs (tt) |
-| input_switch | NMOS switches in isolated p-wells; soft start on the feedback side: a follower from the soft-start node (860 kohm, 5.8 pF of gate capacitors, at VIN in calibration) holds FB high and lets go | |
+| input_switch | NMOS switches in isolated p-wells, with a dummy on `cal_out` that takes back the follower switch's charge as `az` falls; soft start on the feedback side: a follower from the soft-start node (860 kohm, 5.8 pF of gate capacitors, at VIN in calibration) holds FB high and lets go | |
 | level_shifter | VDDL to VIN cross-coupled shifter, powers up calibrating; `out` is a NAND of the core's node and `outb`, so an undriven core reads as calibrating | two instances |
 | dac_clamp | three long PMOS diodes on `dac_ref`, which hold it below 4 V while VDDL is off | 20 pA at most in operation |
 | uvlo_divider | 11 x 30 kohm res_high_po, gate capacitors on the tap, NMOS foot switch; the UVLO comparator's reference through 82 kohm and the same capacitors | trip 2.2 V |
 | divider | 3 x 30 kohm res_high_po, 1472 um2 each | |
-| por | level detector (1.1 Mohm against a long NMOS) with about 110 mV of hysteresis and a release delay | 1.5 uA from VDDL (tt) |
+| por | level detector: an NPN pair (one unit against four) with xhigh_po resistors trips where VDDL is a Vbe plus a PTAT share, about 1.37 V; 90 to 120 mV of hysteresis and a release delay | 1.0 to 2.0 uA from VDDL |
 | sar_control | SystemVerilog, simulated in Icarus through ngspice's d_cosim | |
 
 The three drawn blocks are laid out by `layout/*.tcl` (Magic, the kit's device generators):

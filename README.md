@@ -4,8 +4,9 @@ Newslew is a capacitor-less 1.8 V low-dropout regulator for the rectified input 
 wireless-power receiver. It runs from VIN = 2.3 to 5.5 V over -20 to 85 C, supplies up to 20 mA
 into 100 pF of on-chip capacitance, trims its error amplifier's offset with a 5-bit SAR search
 at start-up, and answers digital load steps with a dynamic current biaser after Jeong and Cho
-("Slew-Rate Enhanced Low-Dropout Regulator by Dynamic Current Biasing", Section II.2). Every
-analog device is a g5v0d10v5 transistor, resistors are res_high_po and capacitors MIM. The
+("Slew-Rate Enhanced Low-Dropout Regulator by Dynamic Current Biasing", Section II.2). Nearly every
+analog device is a g5v0d10v5 transistor, resistors are res_high_po and capacitors MIM; the
+power-on reset adds NPN transistors, xhigh_po resistors and native NMOS cascodes. The
 1.2 V reference, a 1 MHz clock and a 1.8 V logic rail (VDDL) come from the chip.
 
 ```
@@ -124,14 +125,15 @@ At start-up the logic holds the pass gate at VIN, steers the amplifier's own out
 `cal_out` and runs a 5-bit search on a current DAC at the folding nodes. Each bit has a follower
 phase (`inn` on `cal_out`), 1 us of evaluate with both inputs on VREF and a strobe of the
 StrongARM comparator, whose reference input sits behind the same capacitance as `cal_out` so its
-kickback is common to both inputs. The DAC's units are one common-centroid array whose gate line
+kickback is common to both inputs. `cal_out` carries 0.55 pF while the follower settles and
+0.29 pF while it integrates, because a switched part of its load is let go as `az` falls. The DAC's units are one common-centroid array whose gate line
 a follower drives, so the reference settles before the search. When the code is final a follower
 that held the feedback node high lets go as the soft-start node falls, so VOUT rises under the
 loop with both amplifier inputs near 1.2 V, and the clocks stop.
 
-The power-on reset releases on a VDDL level (1.28 to 1.55 V) plus a few microseconds, and the
-UVLO comparator's reference sits behind the tap's own impedance, so it trips near 2.2 V with both
-comparators strobing.
+The power-on reset releases on a VDDL level near 1.37 V, set by an NPN pair and resistor ratios,
+plus a few microseconds, and the UVLO comparator's reference sits behind the tap's own
+impedance, so it trips near 2.2 V with both comparators strobing.
 
 More detail is in `doc/datasheet.md`, the design review in `doc/design_review.rst`, the
 crossings run in `doc/crossings.md`, and each design failure met so far in `doc/notes/`.

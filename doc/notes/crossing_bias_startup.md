@@ -40,3 +40,11 @@ margin is thin (4% against 5%), because the remaining error is the ramp's own di
 current. The change adds no idle current once the start node has reached VIN. Only this one
 transient at slow_cold_high has been run with it. `biasstart` and `bias_gen_block` must be run
 again at the three corners and the four crossings, and `ratings` at every corner.
+
+## Pass of 25 December 2026
+`spice/bias_gen.spice` has carried the three XS1 units (XS1, XS1B, XS1C) since commit f4a47f7.
+In the crossing pass on an export of commit f30efd0 (`doc/crossings.md`), `biasstart`
+(extracted error_amp, trim_dac and dynamic_bias, bias_gen as its schematic) read `settle_us` =
+0 us on both ramps at all four crossings, so the miss at slow_cold_high is gone.
+`bias_gen_block` gave the same currents as before the change (ib_amp 0.767 uA and 2.19 uA of
+supply at slow_cold_high). `ratings` was not run in that pass.

@@ -72,3 +72,14 @@ every crossing: at slow_passives_low cal_out stays within 1 mV from 1.13 us afte
 moves 1.6 mV peak to peak over the last 0.5 us of the follower phase, with an evaluate gain of
 21.9 and a phase margin of 47.3 deg. The settling times (0.72 to 1.13 us) are still above the
 `follower_settling` row's 0.5 us, as at the sign-off corners.
+
+## Pass of 25 December 2026
+The crossing pass on an export of commit f30efd0 (`doc/crossings.md`, extracted core) gave the
+figures of the re-run above: `follower_settle_us` 0.894, 0.719, 1.135 and 0.918 us at
+slow_cold_high, fast_hot_low, slow_passives_low and fast_passives_high, an evaluate gain of
+13.9 to 21.9 and a phase margin of 47.3 to 57.5 deg. `cal_out` moved by 0.7 to 1.6 mV peak to
+peak over the last 0.5 us of the follower phase, so no crossing showed the cycle. At
+slow_passives_low the follower overshoots by 44 mV and rings for about 0.7 us, and its last
+1.5 mV then move in time with a ring of about 4 mV on the trim DAC's gate line that the slew
+starts (`build/h4/manual/follower_spl`, the run's deck with inner nodes saved). That part was not
+followed further.

@@ -61,3 +61,24 @@ hold the line with XMH's gate on a copy of the rest reference instead of `ib_dac
 DAC ignores the adaptive bias while regulating. The loadstep script should also compare the
 final level with the level before the step, so that a shift like the one at tt is a failure
 and not a pass. Neither has been simulated.
+
+## Pass of 25 December 2026
+XDH gave way to four small diodes (commit f4a47f7) and then to a pull-down of its own, XPD
+(about 150 kohm, 2 to 5 uA), with 0.3 pF on `ib_dac` (XCIB) to compensate the follower loop
+(commit 62916ed, `dac_reference_settling.md`). The loadstep script now also stops when VOUT ends more than
+10 mV from its level before the steps. In the crossing pass on an export of commit f30efd0
+(`doc/crossings.md`, extracted core) `loadstep` gave figures at all four crossings, and VOUT
+ended every run within 0.1 mV of its level before the steps. The same deck at fast_hot_low with
+the inner nodes saved (run by hand in `build/h4/manual/loadstep_fhl`):
+
+| time | VOUT | fold_a, fold_b | `dac_ref` | `gline` |
+| --- | --- | --- | --- | --- |
+| 4.5 us (0.5 mA) | 1.800 V | 1.63 V | 1.458 V | 0.526 V |
+| 11.9 us (20 mA) | 1.803 V | 1.93 V | 1.751 V | 0.750 V |
+| 13 us | 1.783 V | 1.65 V, 1.64 V | 1.400 V | 0.466 V |
+| 14 us | 1.800 V | 1.63 V | 1.462 V | 0.527 V |
+| 20 us | 1.800 V | 1.63 V | 1.458 V | 0.526 V |
+
+The gate line still rises with the adaptive bias at 20 mA, but it is back at its rest level
+2 us after the falling edge, and the folding nodes stay above 1.56 V. The fault described above
+is gone. The tt run quoted at the top was not repeated.

@@ -53,3 +53,10 @@ set by resistor ratios (`por_ratio_trip.md`). On the schematic it releases betwe
 1.461 V at the three corners and the four crossings, on all three ramps, and meets the other
 rows of the `por` bench. With the rail of slow_passives_low at 1.62 V it releases between 1.368
 and 1.439 V.
+
+## Pass of 25 December 2026
+The crossing pass on an export of commit f30efd0 (`doc/crossings.md`, schematic) gave exactly
+the figures of version E in `por_ratio_trip.md`: the release lay between 1.353 and 1.461 V at
+the four crossings, and between 1.368 and 1.439 V at slow_passives_low with `--at
+vlogic=1.62`. Every row of the `por` bench was met in both runs, so both misses recorded above
+are gone.

@@ -25,38 +25,39 @@ power-on reset adds NPN transistors, xhigh_po resistors and native NMOS cascodes
 
 ## Results
 
-Figures are from one `signoff run` of every configuration on a clean clone of this tree
-(24 December 2026). In every bench of `signoff/newslew.toml` the three drawn blocks
-(`error_amp`, `dynamic_bias`, `trim_dac`) are their extracted netlists (Magic, capacitance only)
-and every other block is its schematic with wire-load estimates; signoff labels such a mixed run
-"on the schematic". Corners: tt (3.3 V, 27 C), slow (ss, 2.3 V, -20 C, high R and C) and fast
-(ff, 5.5 V, 85 C, low R and C). Rows hold at every corner unless the row says otherwise.
+Figures are from one `signoff run` of every configuration, inside `.ci/run` on a clean clone of
+commit 3fa6377 (25 December 2026). In every bench of `signoff/newslew.toml` the three drawn
+blocks (`error_amp`, `dynamic_bias`, `trim_dac`) are their extracted netlists (Magic,
+capacitance only) and every other block is its schematic with wire-load estimates; signoff
+labels such a mixed run "on the schematic". Corners: tt (3.3 V, 27 C), slow (ss, 2.3 V, -20 C,
+high R and C) and fast (ff, 5.5 V, 85 C, low R and C). Rows hold at every corner unless the row
+says otherwise.
 
 | row | limit | result | worst at | status | bench |
 | --- | --- | --- | --- | --- | --- |
 | dropout at 20 mA | at most 300 mV | 163 mV | slow, 85 C | met | `dropout` |
-| output after trim, 1 mA, 2.3 to 5.5 V, 30 samples a corner | at most 15 mV | 4.4 mV | slow | met | `trim` |
+| output after trim, 1 mA, 2.3 to 5.5 V, 30 samples a corner | at most 15 mV | 3.6 mV | slow | met | `trim` |
 | undershoot, 0.5 to 20 mA in 500 ns | at most 250 mV | 236 mV (tt 229, slow 231) | fast | met | `loadstep` |
 | settling after the rising / falling edge | at most 2 us | 0.58 / 1.15 us | slow / fast | met | `loadstep` |
 | PSRR at 100 kHz, 20 mA | at least 25 dB | 27.1 dB (tt 32.8, fast 34.1) | slow | met | `psrr` |
 | phase margin at 0 / 20 mA | at least 45 deg | 50.6 / 73.1 deg | fast | met | `loop` |
 | quiescent current, tt | at most 80 uA | 39.4 uA | tt | met | `iq` |
 | trim code final after VIN passes 2.3 V | at most 20 us | 15.0 us | tt | met | `system` |
-| whole circuit at tt / every corner, 1 mA | at most 15 mV | 0.7 / 12.6 mV | slow | met | `system` |
+| whole circuit at tt / every corner, 1 mA | at most 15 mV | 1.9 / 12.6 mV | slow | met | `system` |
 | bias start-up, 10 us and 1 ms ramps | at most 3 us | 0 us | every corner | met | `biasstart` |
-| model against transistors, load-step undershoot | at most 20% | 20.5% (tt 19.9, slow 11.4) | fast | open | `model` |
+| model against transistors, load-step undershoot | at most 20% | 8.6% (slow 6.2, fast 4.7) | tt | met | `model` |
 | logic bench around the model / unknown outputs after reset | 0 / 0 | 0 of 101 checks / 0 | RTL | met | `logic` |
-| OpenROAD flow: violations, setup / hold slack slow, fast | 0, at least 0 ns | 0; 100.2 / 0.195 ns, 100.0 / 0.111 ns | | met | `flow` |
+| OpenROAD flow: violations, setup / hold slack slow, fast | 0, at least 0 ns | 0; 100.2 / 0.195 ns, 100.1 / 0.111 ns | | met | `flow` |
 | start-up overshoot (project row) | at most 50 mV | 5.9 mV | slow | met | `system` |
 | logic's code against a DC search, 3 samples at tt (project row) | at most 1 code | 1 | tt | met | `system_mismatch` |
 | follower phase margin (project row) | at least 45 deg | 49.5 deg | fast | met | `follower` |
-| follower settling from a rail (project row) | at most 0.5 us | 1.07 us | slow | open | `follower` |
-| evaluate gain, nominal / under mismatch (project rows) | at least 10 | 10.07 / 7.56 | slow | met / open | `follower`, `trim` |
+| follower settling from a rail (project row) | at most 0.5 us | 1.08 us | slow | open | `follower` |
+| evaluate gain, nominal / under mismatch (project rows) | at least 10 | 14.1 / 11.5 | slow | met | `follower`, `trim` |
 | soft start to 2% / overshoot (project rows) | at most 10 us / 50 mV | 5.41 us / 2.6 mV | fast / slow | met | `softstart` |
-| power-on reset level, delay, re-arm, idle (project rows) | 1.25 to 1.58 V, 1.5 us, 3 uA | 1.28 to 1.55 V, 2.45 us, 1.8 uA | fast, slow | met | `por` |
+| power-on reset level, delay, re-arm, idle, hysteresis (project rows) | 1.25 to 1.58 V, 1.5 us, 3 uA, 50 mV | 1.36 to 1.46 V, 2.41 us, 2.0 uA, 93 mV | slow, fast | met | `por` |
 | UVLO trip on a slow ramp (project rows) | 2.15 to 2.3 V | 2.197 to 2.199 V | every corner | met | `uvlo` |
 | device ratings at VIN 5.5 V (project rows) | MIM 5 V, gate 5.5 V, drain 10.5 V | MIM 4.94 V, gate 5.5 V, drain 5.5 V | fast | met | `ratings` |
-| follower phase margin, amplifier alone (drawn block) | at least 45 deg | 50.7 deg | fast | met | `amp_follower` |
+| follower phase margin, amplifier alone (drawn block) | at least 45 deg | 50.6 deg | fast | met | `amp_follower` |
 | biaser rest boost, 30 samples (drawn block) | at most 0.1 uA | below 0.0001 uA | fast | met | `dyn_rest` |
 | DAC largest DNL, 30 samples (drawn block) | at most 0.5 LSB | 0.23 LSB | slow | met | `dac` |
 | undershoot, stretch | at most 150 mV | 236 mV | fast | missed (gates nothing) | `loadstep` |
@@ -65,14 +66,14 @@ and every other block is its schematic with wire-load estimates; signoff labels 
 The three drawn blocks pass DRC in both decks and LVS, and the planted layout fault (the input
 pair drawn without its isolated p-well) is caught by LVS. The three planted faults of
 `signoff/newslew.toml` are caught in the same run: the pass array drawn at l=1 um (it moves the
-model's pass_k) and the divider's middle unit wired to vss both fail `dropout`, and the SAR
-decision on the wrong comparator polarity fails the logic bench with 18 failed checks. The
-model figures come from the model bench at each corner, with parameters from block simulations
-of the same corner, including the amplifier's delay and the share of the boost that reaches the
-gate; at fast its undershoot is still 20.5% below the transistors' (`signoff/pending`). Open rows, with their reasons and best figures, are in
-`signoff/pending`, which CI prints. The whole-circuit error at slow (12.6 mV against 0.03 mV
-with the DAC as schematic) comes from the drawn DAC's sink wiring (`doc/notes/dac_sink_coupling.md`)
-and has little margin.
+model's pass_k) leaves `dropout` without a dropout point at slow and -20 C, the divider's middle
+unit wired to vss leaves it without one at every corner, and the SAR decision on the wrong
+comparator polarity fails the logic bench with 18 failed checks. The model figures come from the
+model bench at each corner, with parameters from block simulations of the same corner. The one
+open row, the calibration follower's settling from a rail, is in `signoff/pending` with its
+three attempts, which CI prints. The whole-circuit error at slow (12.6 mV) has little margin;
+`doc/notes/dac_sink_coupling.md` traces it to the DAC reference loop's transient during a search
+whose follower has not settled.
 
 ## Using it
 
@@ -80,7 +81,7 @@ Two commands do everything from a fresh clone:
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the logic and the drawn core, runs the whole circuit at tt (`signoff sim signoff/newslew.toml system --corner tt`) and draws VIN, VOUT and the trim code into `build/system_tt.png` |
+| `make` | builds the logic and the drawn core, runs the whole circuit at tt (`signoff sim signoff/newslew.toml system --corner tt`) and draws VIN, VDDL, VOUT, the trim code, `ready` and `comp_clk` into `build/system_tt.png` |
 | `make test` | builds everything from source (logic and layout), runs the project's own tests (`tests/run`) and then `signoff run` on every configuration in `signoff/`: the three drawn blocks, then the whole circuit |
 
 Other targets: `make layout` draws `error_amp`, `dynamic_bias` and `trim_dac` into
@@ -90,8 +91,10 @@ Other targets: `make layout` draws `error_amp`, `dynamic_bias` and `trim_dac` in
 ranges (`crossings/newslew.toml`, outside CI; the last run is recorded in `doc/crossings.md`).
 `make CORNER=slow` runs the main job at another corner. `make flow` takes `sar_control` through the
 stock OpenROAD flow for sky130hd into `build/flow/` and prints the `flow` bench's figures, in about
-two minutes on two cores. `make trim-record` runs the model's trim search over 1200 offsets at
-each corner's parameters and writes `doc/trim_record.md` (outside CI).
+two minutes on two cores. `make model-corners RUN=<run> COMMIT=<commit>` writes the model's parameters of each corner
+(`model/corners/`) from a complete sign-off run, `make trim-record` runs the model's trim search
+over 1200 offsets at those parameters and writes `doc/trim_record.md`, and `make plots
+RUN=<run>` redraws the datasheet's curves in `doc/plots/` from the same run (all outside CI).
 
 The project needs the sign-off command `signoff`, which holds every figure to the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in
@@ -100,7 +103,7 @@ co-simulation library), Icarus Verilog, Magic and KLayout with the SKY130 PDK in
 the OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD and Yosys,
 tclsh 8.6 and, for the picture that `make` draws, gnuplot (checked before the run starts).
 
-CI (`.ci/run`) installs what it needs and runs `make test`. On 24 December 2026 it took 979 s (16.3 minutes) on an 8-core machine, on a clean clone of the tree before this line was written, and ended SIGNOFF OPEN with 384 of 384 own tests passing. Most of that is the trim bench (90 samples at about 25 s each) and the three co-simulated start-ups under mismatch, in parallel.
+CI (`.ci/run`) installs what it needs and runs `make test`. On 25 December 2026 it took 910 s (15.2 minutes) on an 8-core machine, on a clean clone of commit 3fa6377, and ended SIGNOFF OPEN with 392 of 392 own tests passing. Most of that is the trim bench (90 samples) and the three co-simulated start-ups under mismatch, in parallel.
 
 ## Design
 
@@ -144,7 +147,7 @@ crossings run in `doc/crossings.md`, and each design failure met so far in `doc/
 | --- | --- |
 | `spice/` | one hand-written subcircuit a file, the top level `newslew.spice` and the logic wrapper `sar_control.spice` |
 | `rtl/` | `sar_control.sv`, the start-up sequencer, SAR register and the clock gates that stop `comp_clk` and the logic's own clock at `ready` |
-| `model/` | the real-number model `newslew.sv` around the logic, its parameters (`model/README.md`) and the trim record's generator |
+| `model/` | the real-number model `newslew.sv` around the logic, its parameters (`model/README.md`), the corner files generated from a sign-off run and the generators of those files and of the trim record |
 | `tb/` | SystemVerilog testbenches of the model and the logic, run in Icarus: the logic's self-checking testbench, its reset test and the trim sweep among them |
 | `flow/` | the OpenROAD flow's configuration, constraints and run script for `sar_control` |
 | `benches/` | ngspice decks of the specification's rows, the trim command bench and the post-processing in Tcl; `benches/blocks/` holds the block benches |

@@ -59,8 +59,8 @@ XSNK cal_out calb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 p
 * while the follower settles
 XCCAL cal_out vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* adaptive bias from the 1:120 sense device: the tail and each folding source get half of it,
-* four times the pass current over 1000.
+* adaptive bias from the 1:120 sense device: the tail and each folding source get a quarter of it,
+* about twice the pass current over 1000.
 * The folding sources are large (W*L = 64 um2): their mismatch is never trimmed, because the
 * pass device is off during calibration, and at high load they carry tens of uA.
 XMSD sense sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58

@@ -158,8 +158,9 @@ exponential that covers the same swing in the same time:
     follower_tau = t_settle / ln(swing / 1 mV)
 
 It matches the settling time and not the waveform. The bench's `cal_out` slews and then rings,
-and in the run of commit b7d49b5 (extracted core) it is within 7 mV of its final level at every
-corner 500 ns after az rises, which is the length of the logic's follower phase. The exponential is still 16 mV short at tt and 43 mV at slow. In
+and in the run of commit 3fa6377 (extracted core) it is within 9 mV of its final level at every
+corner 500 ns after az rises, which is the length of the logic's follower phase. The
+exponential is still 16 mV short at tt and 44 mV at slow. In
 the model `cal_out` starts each start-up from 0 V, where it is held outside calibration, and a
 small offset moves it little while the logic waits and settles. The first follower phase then
 ends that far short, which is enough to keep code 16 for small positive offsets (up to 3.4 mV at
@@ -176,4 +177,5 @@ later decisions near their thresholds by one code. Both show up as the misses of
 bench (`benches/logic.tcl`) with `tb/reset_test.sv`, the reset test of `sar_control` alone.
 `make trim-record` runs the search over 1200 offsets at each corner's parameters
 (`model/corners/CORNER.args`, or the model's defaults where that file is missing) and writes
-`doc/trim_record.md`, a section for each corner. It takes about 18 minutes on two cores.
+`doc/trim_record.md`, a section for each corner. It takes about 18 minutes on two cores and 6
+minutes on six (`tclsh model/trim_record.tcl build/trim_record doc/trim_record.md 6`).

@@ -55,9 +55,9 @@ build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	test -s $@
 
 # The VPI module comes with ngspice; Icarus loads it through -m at run time of the vvp file.
-$(VVP): rtl/sar_control.sv
+$(VVP): rtl/sar_control.sv rtl/clock_gate.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $^
 
 system: rtl layout
 	$(SIGNOFF) sim $(CONFIG) system --corner $(CORNER) --out build/main

@@ -2,8 +2,8 @@
 source [file join [file dirname [file normalize [info script]]] lib measure.tcl]
 
 namespace eval logic {
-    variable bench_sources {model/newslew.sv rtl/sar_control.sv tb/newslew_tb.sv}
-    variable reset_sources {rtl/sar_control.sv tb/reset_test.sv}
+    variable bench_sources {model/newslew.sv rtl/sar_control.sv rtl/clock_gate.sv tb/newslew_tb.sv}
+    variable reset_sources {rtl/sar_control.sv rtl/clock_gate.sv tb/reset_test.sv}
 }
 
 # One line "name = N" with a count; a missing, repeated or garbled line is an error

@@ -45,7 +45,7 @@ namespace eval model {
     # cells that the core deck leaves out
     variable core_left_out {divider input_switch level_shifter comparator uvlo_divider follower_load}
 
-    variable model_files {model/newslew.sv rtl/sar_control.sv tb/model_loadstep.sv}
+    variable model_files {model/newslew.sv rtl/sar_control.sv rtl/clock_gate.sv tb/model_loadstep.sv}
 }
 
 # Netlist text

@@ -2,7 +2,7 @@
 export DESIGN_NAME = sar_control
 export PLATFORM    = sky130hd
 
-export VERILOG_FILES = $(DESIGN_DIR)/../rtl/sar_control.sv
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/sar_control.sv $(DESIGN_DIR)/../rtl/clock_gate.sv
 export SDC_FILE      = $(DESIGN_DIR)/sar_control.sdc
 
 # SystemVerilog front end. OPENROAD_CLKGATE maps a clock gate written as that module

@@ -5,7 +5,7 @@
 namespace eval trim_record {
     variable corners {tt slow fast}
     variable count 1200
-    variable sources {model/newslew.sv rtl/sar_control.sv tb/trim_sweep_tb.sv}
+    variable sources {model/newslew.sv rtl/sar_control.sv rtl/clock_gate.sv tb/trim_sweep_tb.sv}
     variable largest_listed 20
 }
 

@@ -1,4 +1,4 @@
-* sar_control: Icarus build of rtl/sar_control.sv with CMOS output buffers on vddl
+* sar_control: Icarus build of rtl/sar_control.sv and rtl/clock_gate.sv with CMOS output buffers on vddl
 .subckt sar_control clk rst_n vin_ok comp trim4 trim3 trim2 trim1 trim0 cal az uvlo_en comp_clk ready vddl vss
 
 * inputs to the digital domain

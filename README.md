@@ -146,7 +146,7 @@ crossings run in `doc/crossings.md`, and each design failure met so far in `doc/
 | folder | contents |
 | --- | --- |
 | `spice/` | one hand-written subcircuit a file, the top level `newslew.spice` and the logic wrapper `sar_control.spice` |
-| `rtl/` | `sar_control.sv`, the start-up sequencer, SAR register and the clock gates that stop `comp_clk` and the logic's own clock at `ready` |
+| `rtl/` | `sar_control.sv`, the start-up sequencer and SAR register, and `clock_gate.sv`, the gate that stops `comp_clk` and the logic's own clock at `ready` |
 | `model/` | the real-number model `newslew.sv` around the logic, its parameters (`model/README.md`), the corner files generated from a sign-off run and the generators of those files and of the trim record |
 | `tb/` | SystemVerilog testbenches of the model and the logic, run in Icarus: the logic's self-checking testbench, its reset test and the trim sweep among them |
 | `flow/` | the OpenROAD flow's configuration, constraints and run script for `sar_control` |

@@ -170,7 +170,7 @@ later decisions near their thresholds by one code. Both show up as the misses of
 
 ## Use
 
-    iverilog -g2012 -o build/model.vvp model/newslew.sv rtl/sar_control.sv tb/newslew_tb.sv
+    iverilog -g2012 -o build/model.vvp model/newslew.sv rtl/sar_control.sv rtl/clock_gate.sv tb/newslew_tb.sv
     vvp -n build/model.vvp +vos=5e-3
 
 `tb/newslew_tb.sv` is the self-checking testbench of the logic in the model, run by the `logic`

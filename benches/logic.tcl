@@ -38,13 +38,6 @@ proc logic::bench_failures {text} {
     return [list $checks $failures]
 }
 
-proc logic::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Builds and runs one Icarus simulation in folder; returns what it printed
 proc logic::simulate {folder name sources} {
     foreach source $sources {
@@ -62,7 +55,7 @@ proc logic::simulate {folder name sources} {
     if {[catch {exec vvp -n $vvp > $log 2>@1} message]} {
         error "vvp failed for $name ($message), see $log"
     }
-    return [read_text $log]
+    return [measure::read_text $log]
 }
 
 proc logic::main {folder} {

@@ -50,16 +50,6 @@ namespace eval model {
 
 # Netlist text
 
-proc model::read_text {path} {
-    if {![file exists $path]} {
-        error "$path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Lines with continuations joined and comments dropped
 proc model::logical_lines {text} {
     set lines {}
@@ -795,7 +785,7 @@ proc model::plusargs {parameters} {
 proc model::transistor_step {folder header netlist} {
     variable root
     file mkdir $folder
-    set deck [loadstep_deck $header $netlist [read_text [file join $root benches loadstep.sp]] $folder]
+    set deck [loadstep_deck $header $netlist [measure::read_text [file join $root benches loadstep.sp]] $folder]
     lassign [measure::simulate $folder loadstep $deck] text notes
     check_log "$text\n$notes"
     if {![regexp -line {^undershoot_mv\s*=\s*(\S+)} $text -> printed] || ![measure::is_number $printed]} {
@@ -832,7 +822,7 @@ proc model::run_model {folder parameters supply vlogic} {
     if {[catch {exec vvp -n $vvp {*}$arguments > $log 2>@1} message]} {
         error "vvp failed on the model ($message), see $log"
     }
-    set text [read_text $log]
+    set text [measure::read_text $log]
     if {![regexp -line {^recorded = 1$} $text] || [regexp -line {(?i)^(FATAL|ERROR)} $text]} {
         error "the model's load step did not finish, see $log"
     }
@@ -853,8 +843,8 @@ proc model::main {} {
     measure::check_number SIGNOFF_VLOGIC $vlogic
     measure::check_number SIGNOFF_VDD $supply
     set top_path [file join $root spice newslew.spice]
-    set library "[read_text $netlist_path]\n[read_text $top_path]"
-    set regulating [read_text [file join $root benches lib regulating.spice]]
+    set library "[measure::read_text $netlist_path]\n[measure::read_text $top_path]"
+    set regulating [measure::read_text [file join $root benches lib regulating.spice]]
 
     set parameters [characterise $folder [list $header $netlist_path $top_path] $library $regulating $vlogic $supply]
     foreach {name value} [printed_parameters $parameters] {

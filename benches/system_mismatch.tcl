@@ -386,13 +386,6 @@ proc system_mismatch::startup_follower {times az cal_out reference vlogic from} 
 
 # Session
 
-proc system_mismatch::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # A log with an error or a transient op gives no figure
 proc system_mismatch::checked_values {name text notes} {
     trim::check_log "$text\n$notes"
@@ -420,11 +413,11 @@ proc system_mismatch::main {} {
         }
     }
 
-    set system [read_text benches/system.sp]
-    set dut [read_text benches/lib/system_dut.spice]
-    set top [read_text spice/newslew.spice]
-    set logic [read_text spice/sar_control.spice]
-    set devices [draw_devices [read_text $netlist] $top]
+    set system [measure::read_text benches/system.sp]
+    set dut [measure::read_text benches/lib/system_dut.spice]
+    set top [measure::read_text spice/newslew.spice]
+    set logic [measure::read_text spice/sar_control.spice]
+    set devices [draw_devices [measure::read_text $netlist] $top]
 
     # ngspice lowers the case of the path in sim_args, so the build is linked into the
     # sample's folder and the start-up runs there

@@ -30,20 +30,10 @@ namespace eval corner_args {
 
 # Files and fields
 
-proc corner_args::read_text {path} {
-    if {![file isfile $path]} {
-        error "$path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # "name = value" lines of a bench log
 proc corner_args::fields {path} {
     set fields [dict create]
-    foreach {match name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} [read_text $path]] {
+    foreach {match name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} [measure::read_text $path]] {
         dict set fields $name $value
     }
     return $fields
@@ -116,7 +106,7 @@ proc corner_args::commit {run given} {
     set checked 0
     set differing {}
     foreach report $reports {
-        set text [read_text $report]
+        set text [measure::read_text $report]
         if {![regexp {"not_run":\s*\[\s*\]} $text]} {
             error "$report lists checks that were not run: the run is not complete"
         }
@@ -147,7 +137,7 @@ proc corner_args::commit {run given} {
 
 # Cells that the bench took from the layout, read from its cells.spice
 proc corner_args::extracted {folder} {
-    set cells [regexp -all -inline -line {^\* (\w+), extracted by Magic$} [read_text [file join $folder cells.spice]]]
+    set cells [regexp -all -inline -line {^\* (\w+), extracted by Magic$} [measure::read_text [file join $folder cells.spice]]]
     return [lmap {match cell} $cells {set cell}]
 }
 
@@ -159,9 +149,9 @@ proc corner_args::block_parameters {spec corner} {
     variable block
     variable run_specific
     set path [file join $spec model $corner model model.args]
-    set model [read_text [file join $root model newslew.sv]]
+    set model [measure::read_text [file join $root model newslew.sv]]
     set found [dict create]
-    foreach line [split [string trim [read_text $path]] \n] {
+    foreach line [split [string trim [measure::read_text $path]] \n] {
         if {![regexp {^\+(\w+)=(\S+)$} [string trim $line] -> name value]} {
             error "$path: \"$line\" is not a plusarg"
         }
@@ -191,7 +181,7 @@ proc corner_args::block_parameters {spec corner} {
 proc corner_args::sample_numbers {spec corner} {
     set path [file join $spec values.csv]
     set numbers {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [measure::read_text $path] \n] {
         if {[regexp "^evaluate_gain_mismatch,$corner sample (\\d+)," $line -> number]} {
             lappend numbers $number
         }

@@ -106,6 +106,17 @@ proc measure::value_at_index {times values i t} {
 
 # Reading wrdata files
 
+# Whole text of a file that must exist
+proc measure::read_text {path} {
+    if {![file isfile $path]} {
+        error "$path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Reads a file written by ngspice's wrdata with count vectors of one sweep:
 # x/y pairs per vector (the plain header-less layout), or, when the
 # wr_vecnames header is there, pairs or one scale column ahead of the

@@ -103,7 +103,7 @@ co-simulation library), Icarus Verilog, Magic and KLayout with the SKY130 PDK in
 the OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD and Yosys,
 tclsh 8.6 and, for the picture that `make` draws, gnuplot (checked before the run starts).
 
-CI (`.ci/run`) installs what it needs and runs `make test`. On 25 December 2026 it took 910 s (15.2 minutes) on an 8-core machine, on a clean clone of commit 3fa6377, and ended SIGNOFF OPEN with 392 of 392 own tests passing. A second clean-clone run on commit 50d40a1, which moved the clock gate into a file of its own, took 920 s, ended the same way and printed the same figures in every row. Most of that is the trim bench (90 samples) and the three co-simulated start-ups under mismatch, in parallel.
+CI (`.ci/run`) installs what it needs and runs `make test`. On 25 December 2026 it took 910 s (15.2 minutes) on an 8-core machine, on a clean clone of commit 3fa6377, and ended SIGNOFF OPEN with 392 of 392 own tests passing. Clean-clone runs on commits 50d40a1 (the clock gate in a file of its own) and 975be79 (one shared file reader in the benches) took 920 s and 880 s, ended the same way and printed the same figures in every row. Most of that is the trim bench (90 samples) and the three co-simulated start-ups under mismatch, in parallel.
 
 ## Design
 

@@ -291,3 +291,25 @@ the run or test that now covers it; what is still open stands in ``signoff/pendi
      - low
      - R14 corrected; the range is sized for the cold corner (F2).
      - ``trim`` reach at each corner.
+
+Findings on the drawn core
+--------------------------
+
+Runs of the whole circuit and the load step at conditions inside the specification's ranges
+that the three corners do not reach, and a reading of the documents against their benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G4
+     - The MIM rating row held only without mismatch, and the load-step rows did not say that
+       they hold code 16.
+     - low
+     - Both conditions are stated in the datasheet and README.
+     - ``ratings``; ``loadstep``.

@@ -37,8 +37,8 @@ says otherwise.
 | --- | --- | --- | --- | --- | --- |
 | dropout at 20 mA | at most 300 mV | 163 mV | slow, 85 C | met | `dropout` |
 | output after trim, 1 mA, 2.3 to 5.5 V, 30 samples a corner | at most 15 mV | 3.6 mV | slow | met | `trim` |
-| undershoot, 0.5 to 20 mA in 500 ns | at most 250 mV | 236 mV (tt 229, slow 231) | fast | met | `loadstep` |
-| settling after the rising / falling edge | at most 2 us | 0.58 / 1.15 us | slow / fast | met | `loadstep` |
+| undershoot, 0.5 to 20 mA in 500 ns, code 16 | at most 250 mV | 236 mV (tt 229, slow 231) | fast | met | `loadstep` |
+| settling after the rising / falling edge, code 16 | at most 2 us | 0.58 / 1.15 us | slow / fast | met | `loadstep` |
 | PSRR at 100 kHz, 20 mA | at least 25 dB | 27.1 dB (tt 32.8, fast 34.1) | slow | met | `psrr` |
 | phase margin at 0 / 20 mA | at least 45 deg | 50.6 / 73.1 deg | fast | met | `loop` |
 | quiescent current, tt | at most 80 uA | 39.4 uA | tt | met | `iq` |
@@ -56,12 +56,15 @@ says otherwise.
 | soft start to 2% / overshoot (project rows) | at most 10 us / 50 mV | 5.41 us / 2.6 mV | fast / slow | met | `softstart` |
 | power-on reset level, delay, re-arm, idle, hysteresis (project rows) | 1.25 to 1.58 V, 1.5 us, 3 uA, 50 mV | 1.36 to 1.46 V, 2.41 us, 2.0 uA, 93 mV | slow, fast | met | `por` |
 | UVLO trip on a slow ramp (project rows) | 2.15 to 2.3 V | 2.197 to 2.199 V | every corner | met | `uvlo` |
-| device ratings at VIN 5.5 V (project rows) | MIM 5 V, gate 5.5 V, drain 10.5 V | MIM 4.94 V, gate 5.5 V, drain 5.5 V | fast | met | `ratings` |
+| device ratings at VIN 5.5 V, nominal (project rows) | MIM 5 V, gate 5.5 V, drain 10.5 V | MIM 4.94 V, gate 5.5 V, drain 5.5 V | fast | met | `ratings` |
 | follower phase margin, amplifier alone (drawn block) | at least 45 deg | 50.6 deg | fast | met | `amp_follower` |
 | biaser rest boost, 30 samples (drawn block) | at most 0.1 uA | below 0.0001 uA | fast | met | `dyn_rest` |
 | DAC largest DNL, 30 samples (drawn block) | at most 0.5 LSB | 0.23 LSB | slow | met | `dac` |
 | undershoot, stretch | at most 150 mV | 236 mV | fast | missed (gates nothing) | `loadstep` |
 | quiescent current, stretch | at most 40 uA | 39.4 uA | tt | met | `iq` |
+
+The ratings rows hold for the nominal circuit. Under mismatch the waiting state at VIN 5.5 V can
+put more than 5 V across the MIM on cal_out, so the MIM row fails there.
 
 The three drawn blocks pass DRC in both decks and LVS, and the planted layout fault (the input
 pair drawn without its isolated p-well) is caught by LVS. The three planted faults of

@@ -58,9 +58,9 @@ column, and a row run at tt alone shows a dash at the other corners.
 | output error, whole circuit | \|VOUT - 1.8 V\| at 1.8 kohm (1 mA) after its own start-up and trim, nominal | at most 15 mV | 1.90 | 12.62 | 2.28 | core extracted |
 | trim code against a DC search | logic's code after start-up against the ideal SAR code, 3 mismatch samples | at most 1 code | 0, 0, 1 | - | - | core extracted |
 | dropout | 20 mA, where VOUT is 2% low, at -20 / 85 C | at most 300 mV | 122.7 / 149.2 | 135.9 / 163.3 | 111.2 / 136.5 | core extracted |
-| load-step undershoot | 0.5 to 20 mA in 500 ns, below the 0.5 mA level | at most 250 mV (stretch goal 150 mV, missed) | 229.0 | 230.7 | 236.4 | core extracted |
-| settling, rising load | from the start of the edge to within 10 mV of the 20 mA level | at most 2 us | 0.530 | 0.582 | 0.522 | core extracted |
-| settling, falling load | from the start of the edge to within 10 mV of the 0.5 mA level | at most 2 us | 1.054 | 1.015 | 1.146 | core extracted |
+| load-step undershoot | 0.5 to 20 mA in 500 ns, below the 0.5 mA level, code 16 | at most 250 mV (stretch goal 150 mV, missed) | 229.0 | 230.7 | 236.4 | core extracted |
+| settling, rising load | from the start of the edge to within 10 mV of the 20 mA level, code 16 | at most 2 us | 0.530 | 0.582 | 0.522 | core extracted |
+| settling, falling load | from the start of the edge to within 10 mV of the 0.5 mA level, code 16 | at most 2 us | 1.054 | 1.015 | 1.146 | core extracted |
 | PSRR | 100 kHz, 20 mA | at least 25 dB | 32.8 | 27.1 | 34.1 | core extracted |
 | phase margin | no external load | at least 45 deg | 55.7 | 61.2 | 50.6 | core extracted |
 | phase margin | 20 mA | at least 45 deg | 73.5 | 79.5 | 73.1 | core extracted |
@@ -81,7 +81,7 @@ column, and a row run at tt alone shows a dash at the other corners.
 | power-on reset hysteresis | rising less falling trip, 1 ms ramp | at least 50 mV | 101.3 | 92.6 | 120.4 | por schematic |
 | power-on reset current | from VDDL once released | at most 3 uA | 1.42 | 1.00 | 2.01 | por schematic |
 | UVLO trip | 2 mV/us ramp, both comparators strobed at 1 MHz, VREF through 1 kohm | 2.15 to 2.3 V | 2.199 | 2.199 | 2.197 | schematic |
-| MIM voltage | VIN 5.5 V with the logic rail off, waiting, follower and regulating, every block but the power-on reset | at most 5 V | 3.60 | 3.79 | 4.94 | core extracted |
+| MIM voltage | VIN 5.5 V with the logic rail off, waiting, follower and regulating, every block but the power-on reset, nominal (no mismatch) | at most 5 V | 3.60 | 3.79 | 4.94 | core extracted |
 | g5v0d10v5 gate / drain / junction voltage | same modes | at most 5.5 / 10.5 / 5.5 V | 5.5 / 5.5 / 5.5 | 5.5 / 5.5 / 5.5 | 5.5 / 5.5 / 5.5 | core extracted |
 | model load-step undershoot | model against the transistors, parameters from the same corner's block simulations | at most 20% apart | 8.56% | 6.22% | 4.70% | model against core extracted |
 | logic testbench | failed checks of the self-checking bench around the model | 0 | 0 of 101 | | | RTL |
@@ -92,7 +92,9 @@ column, and a row run at tt alone shows a dash at the other corners.
 | biaser rest boost | into the tail with both inputs at 1.2 V, worst of 30 samples | at most 0.1 uA | 0.85 pA | 0.21 pA | 32 pA | dynamic_bias extracted |
 | DAC DNL | largest over the 31 steps, worst of 30 samples | at most 0.5 LSB | 0.197 | 0.232 | 0.173 | trim_dac extracted |
 
-The worst trimmed sample is sample 30 at slow, and the dropout is highest at slow and 85 C. In
+The worst trimmed sample is sample 30 at slow, and the dropout is highest at slow and 85 C. The
+MIM voltage row holds for the nominal circuit. Under mismatch the waiting state at VIN 5.5 V can
+put more than 5 V across the MIM on cal_out, so this row fails there. In
 the model row the model's undershoot is 209.4, 216.4 and 225.3 mV against the transistors'
 229.0, 230.7 and 236.4 mV (tt, slow, fast). The follower's settling row is open at every
 corner. In its bench the follower slews from a rail on its rest current, while in the search it
@@ -124,7 +126,8 @@ then the search strobes once every 2 us from 33.5 us. The trial code goes 16, 24
 
 ![Load step at tt, slow and fast](plots/loadstep.png)
 
-The `loadstep` bench at the three corners, drawn by `plot_loadstep.tcl`. The load goes from
+The `loadstep` bench at the three corners with the trim code held at 16, drawn by
+`plot_loadstep.tcl`. The load goes from
 0.5 to 20 mA at 5 us and back at 12 us with 500 ns edges (shaded), and the lower panels zoom on
 the two edges. On the rising edge VOUT dips by 229 mV (tt), 231 mV (slow) and 236 mV (fast) and
 is within 10 mV of its new level 0.52 to 0.58 us after the edge starts. On the falling edge it

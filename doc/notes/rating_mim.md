@@ -50,9 +50,10 @@ input switches, and the trim bench's evaluate gain fell from 10.9 to 7.6 in the 
 
 `XCIB` is handled in `trim_dac`, below.
 
-At fast `XCCAL` sees 4.94 V in the waiting mode. There, with both inputs on VREF and `cal_out`
-open, the amplifier's output rests at its upper limit. That leaves 60 mV of margin, both before
-and after this change.
+At fast `XCCAL` sees 4.94 V in the waiting mode of the nominal circuit. There, with both inputs
+on VREF and no feedback, the amplifier's offset drives `cal_out` towards VIN. Under mismatch the
+waiting state at VIN 5.5 V can put more than 5 V across the MIM on cal_out, so the row, which
+the bench judges on the nominal circuit, fails there.
 
 ## Runs
 Every run is `signoff sim signoff/newslew.toml BENCH --corner CORNER -j 1`, on the extracted

@@ -310,4 +310,14 @@ test loadstep-second {the same figures with the deeper dip and higher peak secon
     figures loadstep deck_loadstep_second undershoot_mv overshoot_mv xa_min_v xb_min_v
 } -match within -result {200 0.01 80 0.01 0.5 1e-6 0.35 1e-6}
 
+# load step at code 20
+
+test loadstep-trimmed-known {undershoot against the level before the step, deeper dip first} -body {
+    figures loadstep_trimmed deck_loadstep_trimmed_known undershoot_mv
+} -match within -result {204 0.01}
+
+test loadstep-trimmed-second {the same with the deeper dip second} -body {
+    figures loadstep_trimmed deck_loadstep_trimmed_second undershoot_mv
+} -match within -result {174 0.01}
+
 cleanupTests

@@ -1,0 +1,13 @@
+* undershoot_mv = 204 (1.794 V from 4 to 5 us, dips of 1.59 V and then 1.70 V, a 1.5 V dip at 2 us is ignored)
+
+* the DAC's gate line that the deck writes
+.subckt dac_standin vss
+vgline gline vss 0.705
+rgline gline vss 1meg
+.ends
+.subckt dut_standin vss
+xdac vss dac_standin
+.ends
+xdut 0 dut_standin
+
+vvout vout 0 pwl(0 1.794 2u 1.5 2.5u 1.794 5u 1.794 5.4u 1.59 6u 1.79 7u 1.79 8u 1.70 9u 1.79 60u 1.79)

@@ -1,9 +1,15 @@
-Newslew load step at trim code 20, watched for 48 us after the falling edge
+Newslew load step at a held trim code (20 unless set), watched for 48 us after the falling edge
 .include ../spice/newslew.spice
 .include lib/regulating.spice
 
-* bit 2 held high over the mid-scale code of the regulating setup: code 20
-vcode2 trim2 0 {vlogic}
+* The five trim bits are driven over the regulating setup's mid-scale code; --at code=... sets
+* another code.
+.param code=20
+vcode4 trim4 0 {vlogic*floor(code/16)}
+vcode3 trim3 0 {vlogic*(floor(code/8)-2*floor(code/16))}
+vcode2 trim2 0 {vlogic*(floor(code/4)-2*floor(code/8))}
+vcode1 trim1 0 {vlogic*(floor(code/2)-2*floor(code/4))}
+vcode0 trim0 0 {vlogic*(code-2*floor(code/2))}
 
 vsrc vsrc 0 {vdd}
 rsrc vsrc vin 0.1

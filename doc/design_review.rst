@@ -307,6 +307,18 @@ that the three corners do not reach, and a reading of the documents against thei
      - severity
      - fix
      - covered by
+   * - G1
+     - Trim decided before the DAC reference settled: 28.0 mV at slow, VIN 5.5 V; up to
+       22.5 mV under mismatch.
+     - high
+     - Gate-line diode pull-down; ib_dac precharged from VDDL.
+     - ``function_slow_high_vin``; ``function_mismatch_slow``.
+   * - G2
+     - After a load step the DAC reference loop relaxed with a 30 us period at ff, 2.3 V, -20 C;
+       at code 20 VOUT wandered 16 mV.
+     - high
+     - The mend of G1.
+     - ``settle_fall_code20``.
    * - G4
      - The MIM rating row held only without mismatch, and the load-step rows did not say that
        they hold code 16.

@@ -111,7 +111,6 @@ for {set r 0} {$r < $rows} {incr r} {
         set track($net) [expr {$y + $row_track_bottom + [lsearch $row_nets $net] * $row_track_pitch}]
     }
     set gate_y [expr {$y + $gate_line}]
-    set first_active ""
 
     for {set c 0} {$c < $columns} {incr c} {
         set x [expr {$x0 + $c * $pitch_x}]
@@ -128,15 +127,16 @@ for {set r 0} {$r < $rows} {incr r} {
         if {$kind eq "R"} { set net ib_dac } else { set net sink$kind }
         stack $drain $track($net) 1 2
         stack $x $gate_y 1 2
-        if {$first_active eq ""} { set first_active $x }
     }
 
-    # short dummies at the row ends, every terminal on vss
-    foreach x [list [expr {$x0 - $side_dummy_x}] [expr {$x0 + ($columns - 1) * $pitch_x + $side_dummy_x}]] {
+    # The short devices at the row ends are the gate line's pull-down diodes. They keep the
+    # shape and place of end dummies, so the units still see the same neighbours.
+    set left_end [expr {$x0 - $side_dummy_x}]
+    foreach x [list $left_end [expr {$x0 + ($columns - 1) * $pitch_x + $side_dummy_x}]] {
         device n $unit_w 1 $x $y 1
         stack [strip $x 1 -1] $track(vss) 1 2
-        stack [strip $x 1 1] $track(vss) 1 2
-        rect metal1 [expr {[strip $x 1 -1] - 0.115}] [expr {$gate_y - 0.5}] [expr {$x - 0.3}] [expr {$gate_y + 0.115}]
+        rect metal1 $x [expr {$gate_y - 0.5}] [expr {[strip $x 1 1] + 0.115}] [expr {$gate_y + 0.115}]
+        stack $x $gate_y 1 2
     }
 
     # row tracks and the gate line, out to the buses
@@ -145,7 +145,7 @@ for {set r 0} {$r < $rows} {incr r} {
         rect metal2 $left [expr {$track($net) - 0.25}] [expr {$bus($net) + 0.25}] [expr {$track($net) + 0.25}]
         stack $bus($net) $track($net) 2 3
     }
-    rect metal2 [expr {$first_active - 0.25}] [expr {$gate_y - 0.25}] [expr {$bus(gline) + 0.25}] [expr {$gate_y + 0.25}]
+    rect metal2 [expr {$left_end - 0.25}] [expr {$gate_y - 0.25}] [expr {$bus(gline) + 0.25}] [expr {$gate_y + 0.25}]
     stack $bus(gline) $gate_y 2 3
 
     # tap in the wider gap, metal1 only past the gate contacts
@@ -198,8 +198,11 @@ set row_devices {}
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend row_devices {*}[slice $bit]
 }
-lappend row_devices XMH n 1 vddl ib_dac gline XPD n 1 gline vddl vss
-set lengths {XPD 8}
+foreach finger {0 1 2 3} {
+    lappend row_devices XMH_$finger n 1 vddl ib_dac gline
+}
+lappend row_devices XPC p 1 ib_dac ib_dac vddl
+set lengths {XPC 4}
 foreach {name type w drain gate source} $row_devices {
     # a longer device moves the row on by its extra length, half before and half after it
     set l [expr {[dict exists $lengths $name] ? [dict get $lengths $name] : $switch_l}]
@@ -211,7 +214,7 @@ foreach {name type w drain gate source} $row_devices {
         set gate_pad [expr {$bottom - 0.39 - 0.35}]
     } else {
         set x [expr {$x - $switch_pitch}]
-        lassign [device p $w $switch_l $x $pmos_y 1] bottom top
+        lassign [device p $w $l $x $pmos_y 1] bottom top
         set gate_pad [expr {$top + 0.39 + 0.35}]
     }
     set middle [expr {($bottom + $top) / 2.0}]
@@ -244,7 +247,7 @@ foreach {name type w drain gate source} $row_devices {
     set x [expr {$x + $switch_pitch}]
 }
 
-# vddl for XMH's drain and XPD's gate, from the rail up to its channel track
+# vddl for the follower's drains, from the rail up to its channel track
 set switch_right [expr {$switch_right + 1.0}]
 set vddl_x [expr {$switch_right - 0.3}]
 stack $vddl_x $vddl_y 1 2
@@ -290,9 +293,9 @@ foreach net $bus_nets {
 
 # compensation MIM under the vddl rail, turned so that its top plate faces the buses: ib_dac
 # reaches the top plate on metal4, vss the bottom plate on metal3 from below
-set mim_w 12.2
-set mim_cell_w 14.06
-set mim_cell_h 12.6
+set mim_w 10
+set mim_cell_w 11.86
+set mim_cell_h 10.4
 set mim_x [expr {$bus(ib_dac) - 1.5 - $mim_cell_w}]
 set mim_y [expr {$vddl_y - 0.3 - 2.0 - $mim_cell_h}]
 box values [um $mim_x] [um $mim_y] [um $mim_x] [um $mim_y]

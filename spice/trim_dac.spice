@@ -5,15 +5,40 @@
 * W/L of 1/40 stays near weak inversion, so the DNL follows the unit area alone (the kit's
 * mismatch is a threshold shift of 8.2 mV um / sqrt(W L)).
 
-* reference, 13 units, with their gates on a line that XMH drives from vddl. Charged from
-* ib_dac's 0.1 uA alone, the 44 gates (about 6 pF) took 40 us to settle at the slow corner,
-* and the search ran with the DAC far from its reference. The loop through XMH and the
-* reference units must be compensated: XPD biases XMH at 2 to 5 uA, which puts the gate
-* line's pole near 1 MHz, and XCIB sets the loop's crossing below it. With a weak pull-down
-* alone the line overshot and relaxed every few microseconds.
-XMH vddl ib_dac gline vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPD gline vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 150 kohm in triode
-XCIB ib_dac vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pF
+* reference loop
+* The follower XMH drives gline, the gates of all 44 units (about 6 pF), from vddl, and the
+* reference units close the loop on ib_dac. In weak inversion each unit's drain takes
+* 32 fF of charge per volt on its gate, so a rising gline pushes ib_dac up through the 13
+* reference units. XCIB has to stay comparable to that charge or the loop loses its phase
+* margin, and ib_dac is then slow to charge from 0.1 uA.
+* XPD pulls gline down by a fixed multiple of the unit current (5 to 10 times ib_dac). When
+* the load falls and the units sink more than ib_dac, gline comes down with them and the
+* follower stays on, so the loop settles instead of relaxing.
+XMH_0 vddl ib_dac gline vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four fingers hold ib_dac at 2.2 V or less at 20 mA
+XMH_1 vddl ib_dac gline vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH_2 vddl ib_dac gline vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH_3 vddl ib_dac gline vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-down diodes, drawn in the place of the array rows' end dummies
+XPD_0 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPD_1 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPD_2 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPD_3 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPD_4 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPD_5 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPD_6 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPD_7 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPD_8 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPD_9 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPD_10 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPD_11 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPD_12 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPD_13 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Precharge: VDDL comes up before VIN, and this diode lifts ib_dac to VDDL less a PMOS
+* threshold before the reference current starts. Above that it leaks at most 5 nA (ff, 85 C).
+XPC ib_dac ib_dac vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCIB ib_dac vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
+
+* reference units
 XD0 ib_dac gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XD1 ib_dac gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XD2 ib_dac gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -106,7 +106,7 @@ test startup-deck {the system deck with its includes written out and the draw be
     set lines [split $deck \n]
     set end [lsearch $lines .endc]
     list [lindex $lines 0] [regexp -all -inline -line {^\.include.*$} $deck] \
-        [regexp -line {^tran 1n 70u$} $deck] [regexp -line {^wrdata system.dat } $deck] \
+        [regexp -line {^tran 1n \$&tstop$} $deck] [regexp -line {^wrdata system.dat } $deck] \
         [regexp -all -line {^\.subckt newslew } $deck] [regexp -line {^xdut vin 0 vout vref vddl clk ready newslew$} $deck] \
         [lrange $lines $end-4 $end]
 } -result {{Newslew whole circuit under mismatch: start-up with the logic} {{.include /h.spice} {.include /n.spice}} 1 1 1 1 {{wrdata follower.dat v(xdut.az) v(xdut.xan.cal_out) v(xdut.xan.cmp_ref)} {let draw = @m.xdut.xan.xamp.xm1.mn[delvto]} {echo @ draw = xan.xamp.xm1.mn $&draw} {echo @ done = 1} .endc}}

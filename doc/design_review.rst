@@ -319,6 +319,11 @@ that the three corners do not reach, and a reading of the documents against thei
      - high
      - The mend of G1.
      - ``settle_fall_code20``.
+   * - G3
+     - Load-step undershoot above 250 mV at 85 C: 265.3 mV at ss, 2.3 V.
+     - medium
+     - Biaser loads on a quarter of the area; Miller capacitor 2.64 pF.
+     - ``undershoot_crossings``.
    * - G4
      - The MIM rating row held only without mismatch, and the load-step rows did not say that
        they hold code 16.

@@ -74,15 +74,15 @@ set rows {
         {XDR nfet 8 1 1 stail {stail stail}}
     }}
     pload {nwell {
+        {XMPR pfet 0.5 2 1 vlp {vin vlp}}
+        TAP
+        {XML1B pfet 0.5 2 1 vlp {vin d1}}
+        {XML1A pfet 0.5 2 1 vlp {d1 vin}}
         {XM6 pfet 2 0.5 1 d1 {limf bsum}}
-        {XML1A pfet 1 4 1 vlp {d1 vin}}
-        {XML2A pfet 1 4 1 vlp {vin d2}}
         TAP
-        {XMPR pfet 1 4 1 vlp {vin vlp}}
-        TAP
-        {XML2B pfet 1 4 1 vlp {d2 vin}}
-        {XML1B pfet 1 4 1 vlp {vin d1}}
         {XM7 pfet 2 0.5 1 d2 {bsum lim}}
+        {XML2A pfet 0.5 2 1 vlp {vin d2}}
+        {XML2B pfet 0.5 2 1 vlp {d2 vin}}
     }}
     pboost {nwell {
         {XMBPA pfet 4 2 1 bp {bp vin}}
@@ -98,6 +98,9 @@ set rows {
 }
 
 set flipped_rows {sense}
+# The sense row is moved over the middle of the load row, where the d1 loads end and the d2
+# loads begin. Each femtofarad on d2 costs about 1.5 mV of load-step undershoot.
+set row_offsets {sense 12.0}
 set device_gap 0.8
 set track_pitch 0.8
 set track_width 0.37
@@ -119,13 +122,16 @@ proc channel_nets {devices which} {
     return $nets
 }
 
-# Track order, nearest the row first: the fast nodes get the shortest stubs, and d1 and d2
-# get another net between them to keep their coupling down.
+# Track order, nearest the row first: the fast nodes get the shortest stubs, d1 and d2 ahead
+# of the others, with another net between them to keep their coupling down.
 proc nearest_first {nets} {
     set fast {}
     set slow {}
+    foreach net {d1 d2 bsum bp lim limf} {
+        if {$net in $nets} { lappend fast $net }
+    }
     foreach net $nets {
-        if {$net in {d1 d2 bsum bp lim limf}} { lappend fast $net } else { lappend slow $net }
+        if {$net ni $fast} { lappend slow $net }
     }
     set order {}
     foreach net $fast {
@@ -207,6 +213,7 @@ foreach {row_name row_spec} $rows {
 
     # devices
     set x $x_start
+    if {[dict exists $row_offsets $row_name]} { set x [expr {$x + [dict get $row_offsets $row_name]}] }
     set tap_x0 $x
     set tap_x1 [expr {$x + $tap_width}]
     set x [expr {$tap_x1 + 1.0}]

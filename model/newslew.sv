@@ -260,7 +260,7 @@ module newslew (
     vref_level   = setting("vref", 1.2);
     ratio        = setting("ratio", 1.5);
     cout         = setting("cout", 100e-12);
-    cmiller      = setting("cmiller", 2.2e-12);
+    cmiller      = setting("cmiller", 2.64e-12);
     cgate        = setting("cgate", 5e-12);
     gm           = setting("gm", 10e-6);
     rout         = setting("rout", 100e6);

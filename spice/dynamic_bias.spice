@@ -19,19 +19,23 @@ XMS1 d1 inp stail stail sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd
 XMS2 d2 inn stail stail sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * loads, two 1 uA units a side, saturate at 2/3 of the tail: triode at rest. Past that share
-* one drain falls, and the boost reaches 1 uA near 40 mV of input difference (35 mV at slow,
-* 58 mV at fast). The trip must stay above the trim DAC's reach (near 25 mV at the input), or
-* the boost comes on in the calibration follower and moves its balance.
-* Narrow, long units: a triode load puts half its channel on the drain, so the area is kept
-* small, and the low W/L turns the PMOS threshold mismatch into a small current error.
-XMPR vlp vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML1A d1 vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML1B d1 vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML2A d2 vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML2B d2 vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one drain falls, and the boost reaches 1 uA near 36 mV of input difference (31 mV at slow,
+* 50 mV at fast; means of 30 samples, the lowest 15 mV at slow). The trip must stay above the
+* trim DAC's reach (near 25 mV at the input), or the boost comes on in the calibration
+* follower and moves its balance. Past the trip the 1 uA left over pulls d2 down to the boost
+* switch's threshold, so d2's capacitance sets how soon the boost turns on, and with it the
+* load-step undershoot (about 1.5 mV a femtofarad).
+* Small units, w=0.5 l=2: the low W/L turns the PMOS threshold mismatch into a small current
+* error, and the quarter area of a 1/4 unit keeps the channel charge that a triode load puts
+* on its drain off d2.
+XMPR vlp vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XML1A d1 vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XML1B d1 vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XML2A d2 vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XML2B d2 vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * boost switches, each from its own limiter. A rising load step (inn above inp) gets the full
-* boost, about 50 uA at tt. The falling step is held near 10 uA: a full boost there turned the
+* boost, about 51 uA at tt. The falling step is held near 8 uA: a full boost there turned the
 * pass device off past its final point, and the light-load loop then took more than 2 us to
 * recover from the undershoot that followed.
 XMLIM lim vlp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58

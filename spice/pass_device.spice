@@ -28,11 +28,13 @@ XSR vg vg vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 XSC sense vg sd sd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=17.4 as=23.2 pd=121.7 ps=162.3 $ 40x XSR, equal Vsg at 80 uA of sense (10 mA)
 XRB vg vss vss sky130_fd_pr__res_high_po w=1 l=320 $ about 105 kohm, 6 uA with VOUT at 1.8 V
 
-* Miller capacitor, 2.2 pF: unity-gain frequency near 0.3 MHz at no load. In calibration the
+* Miller capacitor, 2.64 pF: unity-gain frequency near 0.25 MHz at no load. It also carries
+* the first part of a load step, because the gate follows a fall of VOUT by Cc over the gate's
+* whole capacitance before the amplifier's boost turns on. In calibration the
 * gate sits at VIN and VOUT at 0 V, which is 5.5 V against the MIM's 5 V rating, so two MIMs in
 * series share it. The gate keeps a top plate, as it had with one MIM.
-XCCG gate cmid sky130_fd_pr__cap_mim_m3_1 w=46.7 l=46.7 $ 4.4 pF, twice Cc
-XCCV cmid vout sky130_fd_pr__cap_mim_m3_1 w=46.7 l=46.7 $ 4.4 pF, twice Cc
+XCCG gate cmid sky130_fd_pr__cap_mim_m3_1 w=51.2 l=51.2 $ 5.3 pF, twice Cc
+XCCV cmid vout sky130_fd_pr__cap_mim_m3_1 w=51.2 l=51.2 $ 5.3 pF, twice Cc
 
 * cmid is held midway by two equal stacks of diode-connected PMOS, each device in a well on its
 * own source. We avoid back-to-back pseudo-resistors here: at volts of bias they pass only an

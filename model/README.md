@@ -87,7 +87,7 @@ with a unit prefix such as `100p` stops the simulation.
 | `+vref` | V | reference, where the vref pin is unconnected | 1.2 |
 | `+ratio` | | VOUT/FB of the divider | 1.5 |
 | `+cout` | F | capacitance on VOUT | 100e-12 |
-| `+cmiller` | F | Miller capacitor from gate to VOUT | 2.2e-12 |
+| `+cmiller` | F | Miller capacitor from gate to VOUT | 2.64e-12 |
 | `+cgate` | F | pass gate to VIN | 5e-12 |
 | `+gm` | S | amplifier transconductance at rest | 10e-6 |
 | `+rout` | ohm | amplifier output resistance at the gate | 100e6 |

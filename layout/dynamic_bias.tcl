@@ -98,8 +98,9 @@ set rows {
 }
 
 set flipped_rows {sense}
-# The sense row is moved over the middle of the load row, where the d1 loads end and the d2
-# loads begin. Each femtofarad on d2 costs about 1.5 mV of load-step undershoot.
+# The sense row is moved 12 um right, towards the load row's d2 end: d2 then carries 7.3 fF of
+# wiring against 9.0 fF with no offset, and each femtofarad on d2 costs about 1.5 mV of
+# load-step undershoot.
 set row_offsets {sense 12.0}
 set device_gap 0.8
 set track_pitch 0.8

@@ -100,3 +100,55 @@ The current from VDDL falls at rest and rises at full load (loop bench, operatin
 XPC leaks at most 4.4 nA into `ib_dac` in operation (ff, 85 C, where `ib_dac` is lowest), a
 3% change of the DAC's unit current. While VIN is still 0 it passes up to 0.8 uA from VDDL
 into the reference source's well (ff, 85 C).
+
+## After
+
+Whole circuit, extracted DAC and core, the other blocks as schematics, from `signoff run
+signoff/newslew.toml` in `.ci/run` on a clean clone of commit f459df9:
+
+| row | before | after |
+| --- | --- | --- |
+| `function_slow_high_vin` (slow, VIN 5.5 V) | 28.0 mV, code 28 | 1.76 mV, code 18 (trials 16, 24, 20, 18, 19) |
+| `function_mismatch_slow` (samples 1 to 4) | 5.8 to 22.5 mV | 2.32, 0.81 and 2.27 mV; sample 4 no figure (its DC search fell back to a transient op; the start-up alone gives code 23, 1.94 mV) |
+| `system_mismatch` code distance, slow samples 1 to 4 (outside CI's row) | 5 to 11 codes | 1, 0 and 1 codes for samples 1 to 3 |
+| `settle_fall_code20` (ff, 2.3 V, -20 C) | 6.79 us, VOUT wandering 16.3 mV | 1.00 us, VOUT wandering 0.59 mV |
+| `function` (tt, slow, fast) | 1.90, 12.62, 2.28 mV | 1.88, 1.93, 2.33 mV |
+| trim time (tt, slow, fast) | 15.04, 15.01, 14.82 us | 15.04, 15.01, 14.82 us |
+| DAC DNL, 30 samples (tt, slow, fast) | 0.197, 0.232, 0.173 LSB | 0.280, 0.328, 0.214 LSB |
+
+### Held codes
+
+`signoff sim signoff/newslew.toml loadstep_trimmed --corner tt,slow,fast --at vdd=2.3,5.5 --at
+temp=-20,85 --at code=0,8,20,31` (48 runs, the nominal part held at each code, core extracted).
+In every run the loop came back to rest: from 4 us after the falling edge ended to the end of
+the window (16.5 to 60 us) the gate line moved by at most 0.64 mV and VOUT by at most 0.67 mV,
+peak to peak. From 2 us after the edge the gate line was still returning, by up to 6.5 mV
+(tt), 20.4 mV (slow) and 1.4 mV (fast). Falling-edge settling to 10 mV of the
+level before the step:
+
+| code | tt | slow | fast |
+| --- | --- | --- | --- |
+| 0 | 1.13 to 2.18 us | 1.19 to 2.72 us | 1.05 to 1.72 us |
+| 8 | 0.96 to 1.20 us | 0.94 to 1.25 us | 0.93 to 1.21 us |
+| 20 | 0.70 to 1.23 us | 0.77 to 1.19 us | 0.94 to 1.16 us |
+| 31 | 1.00 to 1.49 us | 0.91 to 1.80 us | 0.93 to 1.12 us |
+
+At code 0 and VIN 5.5 V the settling passes 2 us (tt 2.07 and 2.18 us, slow 2.72 us at both
+temperatures), and the undershoot at code 0 and 85 C is 254.8 mV (tt, 2.3 V), 266.1 and
+260.1 mV (slow), and 252.5 mV at code 8 (slow, 2.3 V, 85 C). These runs are of a nominal part,
+whose inputs then sit apart by the DAC's whole offset: at code 0, VOUT rests 35 to 60 mV above
+its code-16 level, so the inputs are 23 to 40 mV apart, close to or past the biaser's trip.
+A part that the trim leaves at code 0 has its pair's offset cancelled and its inputs together.
+Three such parts were run by hand: the same decks with the two fingers of the input device
+XMI1 given a threshold shift (`alter @m.xdut.xamp.x16...[delvto]`, and x24) that brings VOUT
+at code 0 back to the code-16 level (-39.5 mV at tt, 5.5 V, 85 C; -32.9 mV at slow, 2.3 V,
+85 C; -29.1 mV at slow, 5.5 V, -20 C). They settled in 1.96, 1.82 and 1.04 us, with 219.2,
+219.2 and 177.1 mV of undershoot. The tail that remains at code 0 is the gate line's dip below
+its rest after the edge (12 mV at tt, 5.5 V, 85 C), which takes a quarter of the DAC's current
+off for about a microsecond.
+
+### VIN ramps
+
+The runs on 1 us and 100 us VIN ramps, on the last part of a 1 ms ramp and with VIN up before
+VDDL are in the datasheet's VIN ramp table. On every one the code came within one of the 10 us
+ramp's at the same corner.

@@ -104,3 +104,41 @@ the undershoot by 24 mV, about 1.5 mV a femtofarad.
   loads), the sense row offset by 12 um, and d1 and d2 nearest the rows.
 - `spice/pass_device.spice`: Miller capacitor 2.64 pF (two 5.3 pF MIMs in series, 51.2 um
   square).
+
+## Figures after
+From `signoff run signoff/newslew.toml` in `.ci/run` on a clean clone of commit f459df9 (core
+extracted, the other blocks as schematics). The "before" column is the CI run of commit 3fa6377.
+
+| row | tt | slow | fast | before (tt, slow, fast) |
+| --- | --- | --- | --- | --- |
+| undershoot, code 16 | 205.5 mV | 205.9 mV | 214.1 mV | 229.0, 230.7, 236.4 mV |
+| settling, rising / falling edge | 0.54 / 1.00 us | 0.60 / 0.77 us | 0.53 / 1.14 us | 0.53 / 1.05, 0.58 / 1.02, 0.52 / 1.15 us |
+| PSRR at 100 kHz | 31.5 dB | 26.1 dB | 32.8 dB | 32.8, 27.1, 34.1 dB |
+| phase margin, 0 mA | 60.2 deg | 65.2 deg | 55.0 deg | 55.7, 61.2, 50.6 deg |
+| phase margin, 20 mA | 75.8 deg | 80.9 deg | 75.3 deg | 73.5, 79.5, 73.1 deg |
+| quiescent current | 39.4 uA | | | 39.4 uA |
+| follower phase margin | 51.3 deg | 53.0 deg | 49.3 deg | 51.4, 53.3, 49.5 deg |
+| follower settling from a rail | 0.86 us | 0.79 us | 0.66 us | 0.83, 1.08, 0.65 us |
+| model against transistors | 12.9% | 10.3% | 7.5% | 8.6, 6.2, 4.7% |
+
+The crossings:
+
+| process | VIN | -20 C | 85 C |
+| --- | --- | --- | --- |
+| tt | 2.3 V | 195.5 mV | 229.6 mV |
+| tt | 5.5 V | 188.4 mV | 220.0 mV |
+| ss | 2.3 V | 205.9 mV | 240.0 mV |
+| ss | 5.5 V | 197.8 mV | 230.3 mV |
+| ff | 2.3 V | 185.7 mV | 218.0 mV |
+| ff | 5.5 V | 182.3 mV | 214.1 mV |
+
+Settling at the crossings is at most 0.60 us after the rising edge and 1.18 us after the
+falling one.
+
+Costs. The model's undershoot is now 7.5 to 12.9% below the transistors' (limit 20%),
+against 4.7 to 8.6% before. The trim bench's follower no longer settles at one end of
+the DAC in 12, 12 and 14 of its 30 samples (tt, slow, fast), against one sample a corner
+before, so it gives no reach there; the trimmed errors (at most 4.42 mV) do not depend on it.
+At an end of the DAC the follower's inputs sit about 25 mV apart, above the biaser's trip in its
+lowest samples. The held-code load steps of `doc/notes/dac_reference_loop.md` show the same
+trip from the regulating side: a nominal part held at code 0 rests 23 to 40 mV off balance.

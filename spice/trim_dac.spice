@@ -33,8 +33,10 @@ XPD_10 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 
 XPD_11 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPD_12 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPD_13 gline gline vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* Precharge: VDDL comes up before VIN, and this diode lifts ib_dac to VDDL less a PMOS
-* threshold before the reference current starts. Above that it leaks at most 5 nA (ff, 85 C).
+* Precharge: when VDDL comes up before VIN, this diode lifts ib_dac to VDDL less a PMOS
+* threshold before the reference current starts. What it passes in operation was not
+* measured; at fast (VDDL 1.98 V) the DAC's LSB is 17.3 to 18.2 nA against 15.0 to 15.8 nA
+* at tt and slow, and this diode is the likely path.
 XPC ib_dac ib_dac vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCIB ib_dac vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 
